@@ -1,0 +1,176 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "sizing"
+TABLES = ROOT / "sizing" / "tables"
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = "ihp-sg13g2"
+MODELS = f"{PDK_ROOT}/{PDK}/libs.tech/ngspice/models"
+SPICEINIT = Path(PDK_ROOT) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str
+    res: str
+    cap: str
+    vdd: float
+    temp: float
+
+
+CORNERS = [
+    Corner("tt", "mos_tt", "res_typ", "cap_typ", 1.20, 27.0),
+    Corner("ss_hot", "mos_ss", "res_wcs", "cap_wcs", 1.08, 85.0),
+    Corner("ss_cold", "mos_ss", "res_wcs", "cap_wcs", 1.08, -20.0),
+    Corner("ff_hot", "mos_ff", "res_bcs", "cap_bcs", 1.32, 85.0),
+]
+CORNER = {corner.name: corner for corner in CORNERS}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    sign: int
+    l_um: float
+
+
+# hv minimum lengths are the layout generator's nmosHV_minL and pmosHV_minL
+DEVICES = [
+    Device("sg13_lv_nmos", 1, 0.13),
+    Device("sg13_lv_pmos", -1, 0.13),
+    Device("sg13_hv_nmos", 1, 0.45),
+    Device("sg13_hv_pmos", -1, 0.40),
+]
+DEVICE = {device.name: device for device in DEVICES}
+
+MAX_FINGER_UM = 5.0
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def fingers(w_um, max_finger_um=MAX_FINGER_UM):
+    return max(1, math.ceil(w_um / max_finger_um - 1e-9))
+
+
+def um(value):
+    return f"{value:.6g}u"
+
+
+def mos(name, drain, gate, source, bulk, device, w_um, ng=None, l_um=None, m=1):
+    ng = fingers(w_um) if ng is None else ng
+    l_um = DEVICE[device].l_um if l_um is None else l_um
+    line = f"X{name} {drain} {gate} {source} {bulk} {device} w={um(w_um)} l={um(l_um)} ng={ng}"
+    if m != 1:
+        line += f" m={m}"
+    return line
+
+
+def header(title, corner):
+    return "\n".join([
+        f"* {title}",
+        f".lib {MODELS}/cornerMOSlv.lib {corner.mos}",
+        f".lib {MODELS}/cornerMOShv.lib {corner.mos}",
+        f".lib {MODELS}/cornerRES.lib {corner.res}",
+        f".lib {MODELS}/cornerCAP.lib {corner.cap}",
+        f".temp {corner.temp:g}",
+    ])
+
+
+# ngspice reports most failures on stdout and still exits 0
+FAILURE = re.compile(r"error|timestep too small|failed|singular matrix|aborted|no convergence"
+                     r"|cannot|unknown (?:sub)?circuit|not found", re.IGNORECASE)
+
+
+def run_deck(folder, deck, outputs=()):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0:
+        problems.insert(0, f"exit code {result.returncode}")
+    for output in outputs:
+        path = folder / output
+        if not path.exists() or path.stat().st_size == 0:
+            problems.append(f"missing output {output}")
+    if problems:
+        raise RunError(f"{folder}: " + "; ".join(problems[:5]))
+    return log
+
+
+def measures(log, names, folder=""):
+    values = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise RunError(f"{folder}: measure {name} not found")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise RunError(f"{folder}: measure {name} = {match.group(1)}") from None
+    return values
+
+
+def read_columns(path):
+    rows = [[float(field) for field in line.split()]
+            for line in Path(path).read_text().splitlines() if line.strip()]
+    return [list(column) for column in zip(*rows)]
+
+
+def run_all(jobs, tasks):
+    # tasks are (label, callable) pairs; results come back in task order
+    failures = []
+    results = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(label, pool.submit(task)) for label, task in tasks]
+        for label, future in futures:
+            try:
+                results.append(future.result())
+            except (RunError, OSError, ValueError) as error:
+                failures.append(f"{label}: {error}")
+                results.append(None)
+    if failures:
+        for failure in failures:
+            print(f"FAILED {failure}", file=sys.stderr)
+        sys.exit(f"{len(failures)} of {len(tasks)} runs failed")
+    return results
+
+
+def write_csv(path, generator, columns, rows, note=""):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    first = f"# generated by {generator}; do not edit"
+    if note:
+        first += f"; {note}"
+    lines = [first, ",".join(columns)]
+    lines += [",".join(str(field) for field in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def arguments(description):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice processes")
+    args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    return args
