@@ -1,0 +1,25 @@
+PYTHON ?= python3
+CONFIG := signoff/gonatra.toml
+SIM := build/signoff/gonatra.sim.pulse/spec/pulse/tt
+
+.PHONY: test unit signoff pulse sizing clean
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pulse:
+	signoff sim $(CONFIG) pulse --corner tt
+	$(PYTHON) -m gonatra.plot $(SIM)/pulse.dat --vdd 1.2 --out build/pulse_tt.png
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/invdelay.py
+	$(PYTHON) sizing/filter.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+Gonatra dynamic energy per pulse
+.include $ROOT/cells/gon_core.spice
+.include $ROOT/cells/gon_top.spice
+
+VSUP sup 0 {vdd}
+RSUP sup vdd 1
+VCK cksrc 0 DC 0 PWL(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0)
+RCK cksrc ck 100
+XDUT ck out vdd 0 gon_top
+CPAD out 0 0.2p
+RANT out 0 50
+
+.nodeset v(xdut.xcore.go)=0 v(xdut.xcore.xpgctl.gob)={vdd} v(xdut.xcore.xpgctl.porc)={vdd}
+.csparam vddc={vdd}
+
+.control
+set num_threads=1
+op
+let p0 = -vddc*i(vsup)
+
+* supply energy in a fixed 20 ns window through one pulse, less the idle power
+tran 2p 20n 0 5p
+let psup = -vddc*i(vsup)
+meas tran e_window integ psup from=0 to=20n
+let eac_pj = (e_window - p0*20n)*1e12
+echo "eac_pj = $&eac_pj"
+.endc
+.end

@@ -1,0 +1,53 @@
+Gonatra single pulse from the idle balance
+.include $ROOT/cells/gon_core.spice
+.include $ROOT/cells/gon_top.spice
+
+* supply, ck source and antenna
+VSUP sup 0 {vdd}
+RSUP sup vdd 1
+VCK cksrc 0 DC 0 PWL(0 0 1n 0 1.1n {vdd})
+RCK cksrc ck 100
+XDUT ck out vdd 0 gon_top
+CPAD out 0 0.2p
+RANT out 0 50
+
+* idle balance: latch cleared, power-on clear run out, switches open
+.nodeset v(xdut.xcore.go)=0 v(xdut.xcore.xpgctl.gob)={vdd} v(xdut.xcore.xpgctl.porc)={vdd}
+.csparam vddc={vdd}
+
+.control
+set num_threads=1
+op
+let p0_uw = -vddc*i(vsup)*1e6
+echo "idle_uw = $&p0_uw"
+
+tran 1p 5n 0 2p
+let half = vddc/2
+meas tran bb_rise when v(xdut.bb)=$&half rise=1
+meas tran bb_fall when v(xdut.bb)=$&half fall=1
+meas tran bb_peak max v(xdut.bb)
+meas tran vd_max max v(xdut.d)
+let vdg = v(xdut.d) - v(xdut.bb)
+meas tran vdg_max max vdg
+let bb_ps = (bb_fall - bb_rise)*1e12
+echo "bb_ps = $&bb_ps"
+echo "bb_peak_v = $&bb_peak"
+echo "vd_max_v = $&vd_max"
+echo "vdg_max_v = $&vdg_max"
+
+* rail margin: ckd's rise after both gated rails last stood outside 5% of their rails
+let up = 0.95*vddc
+let down = 0.05*vddc
+meas tran ck_rise when v(ck)=$&half rise=1
+meas tran ckd_rise when v(xdut.xcore.ckd)=$&half rise=1
+let outside = (v(xdut.xcore.vddv) lt up) or (v(xdut.xcore.vssv) gt down)
+let late = time*outside*(time lt ckd_rise)
+let rails_ok = vecmax(late)
+let rail_margin_ps = (ckd_rise - max(rails_ok, ck_rise))*1e12
+echo "rail_margin_ps = $&rail_margin_ps"
+
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.dat v(ck) v(out)
+.endc
+.end

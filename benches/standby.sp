@@ -1,0 +1,39 @@
+Gonatra standby power and switch release
+.include $ROOT/cells/gon_core.spice
+.include $ROOT/cells/gon_top.spice
+
+VSUP sup 0 {vdd}
+RSUP sup vdd 1
+VCK cksrc 0 DC 0 PWL(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0)
+RCK cksrc ck 100
+XDUT ck out vdd 0 gon_top
+CPAD out 0 0.2p
+RANT out 0 50
+
+.nodeset v(xdut.xcore.go)=0 v(xdut.xcore.xpgctl.gob)={vdd} v(xdut.xcore.xpgctl.porc)={vdd}
+.csparam vddc={vdd}
+
+.control
+set num_threads=1
+
+* idle balance with ck low, then with ck high
+op
+let p_low = -vddc*i(vsup)*1e6
+alter vck dc=$&vddc
+op
+let p_high = -vddc*i(vsup)*1e6
+alter vck dc=0
+
+* one pulse, then 1 us of hold with ck low
+tran 10p 1.002u 0 0.5n
+meas tran i_hold avg i(vsup) from=0.902u to=1.002u
+meas tran en_end find v(xdut.xcore.en) at=1.002u
+let p_hold = -vddc*i_hold*1e6
+let p0_uw = max(max(p_low, p_high), p_hold)
+echo "p0_ck_low_uw = $&p_low"
+echo "p0_ck_high_uw = $&p_high"
+echo "p0_hold_uw = $&p_hold"
+echo "p0_uw = $&p0_uw"
+echo "en_v = $&en_end"
+.endc
+.end
