@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -7,6 +8,13 @@ import numpy as np
 
 LOAD_OHMS = 50.0
 BAND_LEVEL_DB = -10.0
+
+QUIET_GAP = 0.3e-9
+WINDOW = 4e-9
+LOBE_SHARE = 0.25
+DEAD_OUT = 0.05
+TRAIN_EDGES = 4
+BENCHES = ("pulse", "train", "startup")
 
 
 class WaveformError(ValueError):
@@ -20,6 +28,18 @@ class Pulse(NamedTuple):
     f_hi_ghz: float
     bw_ghz: float
     wake_ns: float
+
+
+class Train(NamedTuple):
+    pulses: int
+    extra_out: int
+    extra_bb: int
+
+
+class Startup(NamedTuple):
+    pulses_before: int
+    pulses_after: int
+    vpp_first: float
 
 
 def read_waveforms(path):
@@ -67,13 +87,57 @@ def read_waveforms(path):
     return time, columns
 
 
-def rising_edges(time, volts):
-    middle = (volts.min() + volts.max()) / 2
-    below = volts < middle
-    after = np.flatnonzero(below[:-1] & ~below[1:]) + 1
-    before = after - 1
-    share = (middle - volts[before]) / (volts[after] - volts[before])
-    return time[before] + share * (time[after] - time[before])
+def crossings(time, volts, level):
+    above = volts > level
+    before = np.flatnonzero(above[:-1] != above[1:])
+    after = before + 1
+    share = (level - volts[before]) / (volts[after] - volts[before])
+    return time[before] + share * (time[after] - time[before]), above[after]
+
+
+def rising_edges(time, volts, level=None):
+    if level is None:
+        level = (volts.min() + volts.max()) / 2
+    times, rising = crossings(time, volts, level)
+    return times[rising]
+
+
+def excursions(time, volts, level, gap=QUIET_GAP):
+    times, rising = crossings(time, volts, level)
+    starts, ends = times[rising], times[~rising]
+
+    # a stretch already above the level at either end of the record starts or ends there
+    if volts[0] > level:
+        starts = np.concatenate([[time[0]], starts])
+    if volts[-1] > level:
+        ends = np.concatenate([ends, [time[-1]]])
+    if len(starts) == 0:
+        return starts
+
+    separate = np.concatenate([[True], starts[1:] - ends[:-1] >= gap])
+    return starts[separate]
+
+
+def out_pulses(time, out):
+    magnitude = np.abs(out)
+    peak = magnitude.max()
+    if peak < DEAD_OUT:
+        return np.empty(0)
+    return excursions(time, magnitude, LOBE_SHARE * peak)
+
+
+def windows(time, ck, vdd):
+    edges = rising_edges(time, ck, vdd / 2)
+    if len(edges) == 0:
+        raise WaveformError(f"CK never rises through {vdd / 2:.3g} V")
+    ends = np.minimum(edges + WINDOW, np.append(edges[1:], np.inf))
+    return edges, ends
+
+
+def owners(starts, edges, ends):
+    index = np.searchsorted(edges, starts, side="right") - 1
+    inside = (index >= 0) & (starts < ends[np.maximum(index, 0)])
+    return np.where(inside, index, -1)
 
 
 def spectrum(time, volts, step=1e-12, resolution=5e6):
@@ -107,11 +171,11 @@ def band_edges(freq, density, level_db=BAND_LEVEL_DB):
     return low, crossing(last, last + 1)
 
 
-def measure_pulse(time, ck, out, load=LOAD_OHMS, tail=200e-12, settled=0.02):
+def measure_pulse(time, ck, out, load=LOAD_OHMS, tail=200e-12, settled=0.02, vdd=None):
     time, ck, out = (np.asarray(values, dtype=float) for values in (time, ck, out))
     if ck.max() - ck.min() <= 0:
         raise WaveformError("CK never moves")
-    edges = rising_edges(time, ck)
+    edges = rising_edges(time, ck, None if vdd is None else vdd / 2)
     if len(edges) != 1:
         raise WaveformError(f"CK rises {len(edges)} times in the record, not once")
     start = edges[0]
@@ -144,6 +208,43 @@ def measure_pulse(time, ck, out, load=LOAD_OHMS, tail=200e-12, settled=0.02):
     )
 
 
+def count_pulses(time, ck, out, bb, vdd, edge_count=None):
+    time, ck, out, bb = (np.asarray(values, dtype=float) for values in (time, ck, out, bb))
+    edges, ends = windows(time, ck, vdd)
+    if edge_count is not None and len(edges) != edge_count:
+        raise WaveformError(f"CK rises {len(edges)} times in the record, not {edge_count}")
+    if time[-1] < ends[-1]:
+        raise WaveformError(f"the record ends {(time[-1] - edges[-1]) * 1e9:.2f} ns after the last CK edge")
+
+    counts = []
+    extras = []
+    for starts in (out_pulses(time, out), excursions(time, bb, vdd / 2)):
+        owner = owners(starts, edges, ends)
+        count = np.bincount(owner[owner >= 0], minlength=len(edges))
+        counts.append(count)
+        extras.append(int(np.sum(owner < 0) + count[count >= 2].sum()))
+
+    single = int(np.sum((counts[0] == 1) & (counts[1] == 1)))
+    return Train(single - sum(extras), *extras)
+
+
+def measure_startup(time, ck, out, bb, vdd):
+    time, ck, out, bb = (np.asarray(values, dtype=float) for values in (time, ck, out, bb))
+    edges, ends = windows(time, ck, vdd)
+    first, close = edges[0], ends[0]
+    if time[-1] < close:
+        raise WaveformError(f"the record ends {(time[-1] - first) * 1e9:.2f} ns after the first CK edge")
+
+    out_starts = out_pulses(time, out)
+    bb_starts = excursions(time, bb, vdd / 2)
+    inside = (time >= first) & (time <= close)
+    return Startup(
+        pulses_before=int(np.sum(out_starts < first) + np.sum(bb_starts < first)),
+        pulses_after=int(np.sum((out_starts >= first) & (out_starts < close))),
+        vpp_first=float(np.ptp(out[inside])),
+    )
+
+
 def column(columns, name):
     key = name.lower()
     if key not in columns:
@@ -154,21 +255,61 @@ def column(columns, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m gonatra.measure",
-        description="Pulse figures of one CK rising edge from an ngspice wrdata file")
-    parser.add_argument("waveforms", type=Path)
-    parser.add_argument("--ck", default="v(ck)", help="vector of the macro's CK pin")
-    parser.add_argument("--out", default="v(out)", help="vector across the 50 ohm load")
+        description="Figures of the macro's pulse, train and startup benches from ngspice wrdata files")
+    benches = parser.add_subparsers(dest="bench", required=True, metavar="{" + ",".join(BENCHES) + "}")
+    about = {
+        "pulse": "single-pulse figures of one CK rising edge",
+        "train": "pulses counted over the train bench's CK rising edges",
+        "startup": "pulses before and after the first CK rising edge",
+    }
+    for bench in BENCHES:
+        command = benches.add_parser(bench, help=about[bench], description=about[bench])
+        command.add_argument("waveforms", type=Path, nargs="?", help=f"default $SIGNOFF_DIR/{bench}.dat")
+        command.add_argument("--vdd", type=float, help="supply in volts, default $SIGNOFF_VDD")
+        command.add_argument("--ck", default="v(ck)", help="vector of the macro's CK pin")
+        command.add_argument("--out", default="v(out)", help="vector across the 50 ohm load")
+        if bench != "pulse":
+            command.add_argument("--bb", default="v(bb)", help="vector of the baseband pulse")
+
+    # a bare FILE is the pulse bench, so older post scripts keep working
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv and not argv[0].startswith("-") and argv[0] not in BENCHES:
+        argv.insert(0, "pulse")
     arguments = parser.parse_args(argv)
 
+    vdd = arguments.vdd
+    if vdd is None:
+        if not os.environ.get("SIGNOFF_VDD"):
+            parser.error("no --vdd given and SIGNOFF_VDD is not set")
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            parser.error(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number")
+    if not vdd > 0:
+        parser.error(f"VDD is {vdd:g} V")
+
+    path = arguments.waveforms
+    if path is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            parser.error("no file given and SIGNOFF_DIR is not set")
+        path = Path(os.environ["SIGNOFF_DIR"]) / f"{arguments.bench}.dat"
+
     try:
-        time, columns = read_waveforms(arguments.waveforms)
-        pulse = measure_pulse(time, column(columns, arguments.ck), column(columns, arguments.out))
+        time, columns = read_waveforms(path)
+        ck = column(columns, arguments.ck)
+        out = column(columns, arguments.out)
+        if arguments.bench == "pulse":
+            figures = measure_pulse(time, ck, out, vdd=vdd)
+        elif arguments.bench == "train":
+            figures = count_pulses(time, ck, out, column(columns, arguments.bb), vdd, edge_count=TRAIN_EDGES)
+        else:
+            figures = measure_startup(time, ck, out, column(columns, arguments.bb), vdd)
     except (OSError, WaveformError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
 
-    for name, value in pulse._asdict().items():
-        print(f"{name} = {value:.6g}")
+    for name, value in figures._asdict().items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

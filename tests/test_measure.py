@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -7,7 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gonatra.measure import WaveformError, band_edges, main, measure_pulse, read_waveforms, spectrum
+from gonatra.measure import (
+    Startup, Train, WaveformError, band_edges, count_pulses, main, measure_pulse, measure_startup, read_waveforms,
+    spectrum)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -20,6 +23,14 @@ CENTRE = 2.3e-9
 CK_HALF = 1.05e-9
 STOP = 7e-9
 LOAD = 50.0
+VDD = 1.2
+
+# the train bench's clock: two edges 10 ns apart, high 1 ns, then two 200 ns apart, high 150 ns
+EDGES = (1e-9, 11e-9, 211e-9, 411e-9)
+HIGHS = (1e-9, 1e-9, 150e-9, 150e-9)
+TRAIN_STOP = 416e-9
+BB_DELAY = 0.3e-9
+OUT_DELAY = 0.9e-9
 
 
 def uneven_time(stop=STOP, seed=7):
@@ -52,9 +63,9 @@ def gaussian_vpp(amplitude=AMPLITUDE, sigma=SIGMA, carrier=CARRIER):
     return amplitude - gaussian(fine + CENTRE, amplitude, sigma, carrier).min()
 
 
-def write_wrdata(path, time, ck, out, names=("v(ck)", "v(out)")):
-    lines = [" ".join(["time", *names])]
-    lines += [f"{t:.10e} {c:.10e} {o:.10e}" for t, c, o in zip(time, ck, out)]
+def write_wrdata(path, time, *vectors, names=("v(ck)", "v(out)", "v(bb)")):
+    lines = [" ".join(["time", *names[: len(vectors)]])]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(time, *vectors)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -66,6 +77,64 @@ def measure_file(path):
 
 def printed(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def train_time(stop, busy):
+    coarse = np.arange(0, stop, 100e-12)
+    fine = [np.arange(moment - 1e-9, moment + 1e-9, 2e-12) for moment in busy]
+    time = np.unique(np.round(np.concatenate([coarse, *fine, [stop]]) / 1e-13)) * 1e-13
+    return time[(time >= 0) & (time <= stop)]
+
+
+def train_clock(time, edges=EDGES, highs=HIGHS, vdd=VDD):
+    corners, levels = [0.0], [0.0]
+    for edge, high in zip(edges, highs):
+        corners += [edge, edge + 100e-12, edge + high, edge + high + 100e-12]
+        levels += [0.0, vdd, vdd, 0.0]
+    return np.interp(time, corners, levels)
+
+
+def baseband(time, starts, vdd=VDD, width=60e-12, edge=15e-12):
+    volts = np.zeros_like(time)
+    for start in starts:
+        volts += np.interp(time, [start, start + edge, start + width - edge, start + width], [0, vdd, vdd, 0])
+    return volts
+
+
+def lobe(time, start, amplitude, width=80e-12, edge=20e-12):
+    return np.interp(time, [start, start + edge, start + width - edge, start + width], [0, amplitude, amplitude, 0])
+
+
+def fired(edges=EDGES, amplitude=AMPLITUDE):
+    return [(edge + OUT_DELAY, amplitude) for edge in edges]
+
+
+def fed(edges=EDGES):
+    return [edge + BB_DELAY for edge in edges]
+
+
+def train(out=None, bb=None, edges=EDGES, highs=HIGHS, stop=TRAIN_STOP, busy=()):
+    out = fired(edges) if out is None else out
+    bb = fed(edges) if bb is None else bb
+    time = train_time(stop, [*edges, *(centre for centre, _ in out), *bb, *busy])
+    volts = np.zeros_like(time)
+    for centre, amplitude in out:
+        volts += gaussian(time, amplitude, centre=centre)
+    return time, train_clock(time, edges, highs), volts, baseband(time, bb)
+
+
+def bench_environment(folder, vdd="1.2"):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return environment
+
+
+def run_measure(*arguments, environment):
+    return subprocess.run([sys.executable, "-m", "gonatra.measure", *map(str, arguments)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 @pytest.fixture
@@ -232,7 +301,7 @@ def test_file_cut_between_lines_fails(tmp_path, record):
     lines = path.read_text().splitlines(keepends=True)
     cut = int(np.searchsorted(record[0], CENTRE)) + 1
     path.write_text("".join(lines[:cut]))
-    assert main([str(path)]) == 1
+    assert main(["pulse", str(path), "--vdd", "1.2"]) == 1
 
 
 @pytest.mark.parametrize("damage", ["empty", "no_header", "text", "nan", "backwards", "twice", "extra_field"])
@@ -260,20 +329,26 @@ def test_garbled_file_fails(tmp_path, record, damage):
 
 def test_command_line(tmp_path, record):
     time, ck, out = record
-    path = write_wrdata(tmp_path / "pulse.txt", time, ck, out, ("v(clock_pin)", "v(load)"))
-    done = subprocess.run([sys.executable, "-m", "gonatra.measure", str(path), "--ck", "V(CLOCK_PIN)", "--out", "v(load)"],
-                          cwd=ROOT, capture_output=True, text=True, check=True)
+    path = write_wrdata(tmp_path / "pulse.txt", time, ck, out, names=("v(clock_pin)", "v(load)"))
+    done = run_measure("pulse", path, "--ck", "V(CLOCK_PIN)", "--out", "v(load)",
+                       environment=bench_environment(None))
 
+    assert done.returncode == 0, done.stderr
     assert printed(done.stdout) == pytest.approx(measure_pulse(time, ck, out)._asdict(), rel=1e-5)
 
 
+def test_bare_file_is_the_pulse_bench(tmp_path, record, capsys):
+    path = write_wrdata(tmp_path / "pulse.txt", *record)
+    assert main([str(path), "--vdd", "1.2"]) == 0
+    assert printed(capsys.readouterr().out) == pytest.approx(measure_pulse(*record)._asdict(), rel=1e-5)
+
+
 def test_command_line_refuses_missing_file_and_vector(tmp_path, record):
-    missing = subprocess.run([sys.executable, "-m", "gonatra.measure", str(tmp_path / "none.txt")],
-                             cwd=ROOT, capture_output=True, text=True)
+    missing = run_measure("pulse", tmp_path / "none.txt", environment=bench_environment(None))
     assert missing.returncode != 0 and not missing.stdout
 
     path = write_wrdata(tmp_path / "pulse.txt", *record)
-    assert main([str(path), "--out", "v(pad)"]) == 1
+    assert main(["pulse", str(path), "--vdd", "1.2", "--out", "v(pad)"]) == 1
 
 
 # the simulator's own files
@@ -292,3 +367,216 @@ def test_ngspice_wrdata_layouts(tmp_path):
     assert expected.f_hi_ghz == pytest.approx((CARRIER + half_band(SIGMA)) / 1e9, abs=0.01)
     assert expected.vpp == pytest.approx(gaussian_vpp(), rel=2e-3)
     assert expected.wake_ns == pytest.approx((CENTRE - CK_HALF) * 1e9, abs=0.003)
+
+
+# pulse counting
+
+def test_four_good_pulses():
+    assert count_pulses(*train(), VDD) == Train(4, 0, 0)
+
+
+def test_missed_edge():
+    kept = EDGES[:2] + EDGES[3:]
+    assert count_pulses(*train(fired(kept), fed(kept)), VDD) == Train(3, 0, 0)
+
+
+@pytest.mark.parametrize("with_bb", [True, False], ids=["with_bb", "out_alone"])
+def test_falling_edge_pulse_inside_a_window(with_bb):
+    falling = EDGES[0] + HIGHS[0]
+    assert falling + OUT_DELAY < EDGES[0] + 4e-9
+    bb = fed() + ([falling + BB_DELAY] if with_bb else [])
+    counted = count_pulses(*train(fired() + [(falling + OUT_DELAY, AMPLITUDE)], bb), VDD)
+
+    assert counted.pulses < 4 and counted.extra_out >= 1
+    assert counted == (Train(-1, 2, 2) if with_bb else Train(1, 2, 0))
+
+
+def test_stray_pulse_outside_every_window():
+    falling = EDGES[2] + HIGHS[2]
+    assert count_pulses(*train(fired() + [(falling + OUT_DELAY, AMPLITUDE)]), VDD) == Train(3, 1, 0)
+
+
+def test_baseband_without_output_pulse():
+    kept = EDGES[:1] + EDGES[2:]
+    assert count_pulses(*train(fired(kept)), VDD) == Train(3, 0, 0)
+
+    stray = EDGES[2] + HIGHS[2] + BB_DELAY
+    assert count_pulses(*train(bb=fed() + [stray]), VDD) == Train(3, 0, 1)
+
+
+@pytest.mark.parametrize("delay, expected", [(3.6e-9, Train(1, 2, 0)), (4.5e-9, Train(3, 1, 0))], ids=["inside", "after"])
+def test_window_closes_four_ns_after_the_edge(delay, expected):
+    assert count_pulses(*train(fired() + [(EDGES[2] + delay, AMPLITUDE)]), VDD) == expected
+
+
+@pytest.mark.parametrize("damage", ["silent", "output_stage_dead"])
+def test_dead_record_scores_zero(damage):
+    if damage == "silent":
+        time, ck, _, bb = train([], [])
+        out = np.random.default_rng(3).uniform(-0.02, 0.02, len(time))
+    else:
+        time, ck, out, bb = train(fired(amplitude=0.04))
+    assert np.abs(out).max() < 0.05
+    assert count_pulses(time, ck, out, bb, VDD) == Train(0, 0, 0)
+
+
+@pytest.mark.parametrize("spur, expected", [(0.2, Train(4, 0, 0)), (0.3, Train(3, 1, 0))], ids=["below", "above"])
+@pytest.mark.parametrize("order", ["big_first", "big_last"])
+def test_lobe_threshold_follows_the_largest_peak(order, spur, expected):
+    amplitudes = [1.0, 0.7, 0.5, 0.35] if order == "big_first" else [0.35, 0.5, 0.7, 1.0]
+    out = [(edge + OUT_DELAY, amplitude) for edge, amplitude in zip(EDGES, amplitudes)]
+    out.append((100e-9, spur))
+    assert count_pulses(*train(out), VDD) == expected
+
+
+@pytest.mark.parametrize("gap, expected", [(0.2e-9, Train(4, 0, 0)), (0.5e-9, Train(1, 2, 0))], ids=["0.2ns", "0.5ns"])
+def test_output_lobes_grouped_by_the_quiet_gap(gap, expected):
+    first = EDGES[1] + OUT_DELAY
+    second = first + 80e-12 + gap
+    time, ck, out, bb = train(fired(EDGES[:1] + EDGES[2:]), busy=[first, second])
+    out = out + lobe(time, first, AMPLITUDE) + lobe(time, second, -AMPLITUDE)
+    assert count_pulses(time, ck, out, bb, VDD) == expected
+
+
+@pytest.mark.parametrize("gap, expected", [(0.2e-9, Train(4, 0, 0)), (0.5e-9, Train(1, 0, 2))], ids=["0.2ns", "0.5ns"])
+def test_baseband_excursions_grouped_by_the_quiet_gap(gap, expected):
+    first = EDGES[1] + BB_DELAY
+    assert count_pulses(*train(bb=fed() + [first + 60e-12 + gap]), VDD) == expected
+
+
+def test_record_must_reach_the_end_of_the_last_window():
+    time, ck, out, bb = train()
+    kept = time <= EDGES[3] + 3e-9
+    with pytest.raises(WaveformError, match="after the last CK edge"):
+        count_pulses(time[kept], ck[kept], out[kept], bb[kept], VDD)
+
+
+def test_edge_count_is_checked_when_asked():
+    assert count_pulses(*train(), VDD, edge_count=4) == Train(4, 0, 0)
+    with pytest.raises(WaveformError, match="rises 3 times"):
+        count_pulses(*train(edges=EDGES[:3], highs=HIGHS[:3]), VDD, edge_count=4)
+
+
+# train files
+
+def test_train_file_without_bb_fails(tmp_path, capsys):
+    time, ck, out, _ = train()
+    path = write_wrdata(tmp_path / "train.dat", time, ck, out)
+    assert main(["train", str(path), "--vdd", "1.2"]) == 1
+    assert "v(bb)" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cut", ["inside_a_line", "inside_the_last_window", "before_the_last_edge"])
+def test_truncated_train_file_fails(tmp_path, cut):
+    record = train()
+    time = record[0]
+    path = write_wrdata(tmp_path / "train.dat", *record)
+    text = path.read_text()
+    lines = text.splitlines(keepends=True)
+    if cut == "inside_a_line":
+        text = text[: text.index("\n", len(text) // 2) - 7]
+    else:
+        moment = EDGES[3] + 2e-9 if cut == "inside_the_last_window" else EDGES[3] - 1e-9
+        text = "".join(lines[: int(np.searchsorted(time, moment)) + 1])
+    path.write_text(text)
+    assert main(["train", str(path), "--vdd", "1.2"]) == 1
+
+
+@pytest.mark.parametrize("damage", ["text", "nan", "extra_field", "missing_field"])
+def test_garbled_train_file_fails(tmp_path, damage):
+    path = write_wrdata(tmp_path / "train.dat", *train())
+    lines = path.read_text().splitlines()
+    if damage == "text":
+        lines[500] = lines[500].replace("e", "x", 1)
+    elif damage == "nan":
+        lines[500] = " ".join(lines[500].split()[:-1] + ["nan"])
+    elif damage == "extra_field":
+        lines[500] += " 0.0"
+    else:
+        lines[500] = " ".join(lines[500].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    assert main(["train", str(path), "--vdd", "1.2"]) == 1
+
+
+# startup
+
+STARTUP_EDGES = (5e-9, 12e-9)
+STARTUP_HIGHS = (1e-9, 1e-9)
+
+
+def startup(out=(), bb=()):
+    out = [*out, *fired(STARTUP_EDGES)]
+    bb = [*bb, *fed(STARTUP_EDGES)]
+    return train(out, bb, STARTUP_EDGES, STARTUP_HIGHS, stop=17e-9)
+
+
+@pytest.mark.parametrize("out, bb, before, after", [
+    ((), (), 0, 1),
+    (((2e-9, 0.8),), (1.5e-9,), 2, 1),
+    ((), (-30e-12,), 1, 1),
+    (((STARTUP_EDGES[0] + 2.5e-9, AMPLITUDE),), (), 0, 2),
+], ids=["clean", "glitches_before", "bb_high_from_the_start", "two_after"])
+def test_startup_figures(out, bb, before, after):
+    figures = measure_startup(*startup(out, bb), VDD)
+    assert (figures.pulses_before, figures.pulses_after) == (before, after)
+    if after == 1:
+        assert figures.vpp_first == pytest.approx(gaussian_vpp(), rel=2e-3)
+
+
+def test_startup_record_must_cover_the_first_window():
+    time, ck, out, bb = startup()
+    kept = time <= STARTUP_EDGES[0] + 2e-9
+    with pytest.raises(WaveformError, match="after the first CK edge"):
+        measure_startup(time[kept], ck[kept], out[kept], bb[kept], VDD)
+
+
+# sign-off post scripts
+
+def test_pulse_command(tmp_path, record):
+    write_wrdata(tmp_path / "pulse.dat", *record)
+    done = run_measure("pulse", environment=bench_environment(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout) == pytest.approx(measure_pulse(*record)._asdict(), rel=1e-5)
+
+
+def test_train_command(tmp_path):
+    stray = EDGES[2] + HIGHS[2] + OUT_DELAY
+    write_wrdata(tmp_path / "train.dat", *train(fired() + [(stray, AMPLITUDE)]))
+    done = run_measure("train", environment=bench_environment(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "pulses = 3\nextra_out = 1\nextra_bb = 0\n"
+
+
+def test_startup_command(tmp_path):
+    write_wrdata(tmp_path / "startup.dat", *startup([(2e-9, 0.8)]))
+    done = run_measure("startup", environment=bench_environment(tmp_path))
+    assert done.returncode == 0, done.stderr
+    figures = printed(done.stdout)
+    assert list(figures) == list(Startup._fields)
+    assert figures["pulses_before"] == 1 and figures["pulses_after"] == 1
+    assert figures["vpp_first"] == pytest.approx(gaussian_vpp(), rel=2e-3)
+
+
+def test_vdd_flag_overrides_the_environment(tmp_path):
+    write_wrdata(tmp_path / "train.dat", *train())
+    assert run_measure("train", environment=bench_environment(tmp_path, "3.0")).returncode != 0
+
+    done = run_measure("train", "--vdd", "1.2", environment=bench_environment(tmp_path, "3.0"))
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout)["pulses"] == 4
+
+
+@pytest.mark.parametrize("bench", ["pulse", "train", "startup"])
+def test_command_without_its_file_fails(tmp_path, bench):
+    done = run_measure(bench, environment=bench_environment(tmp_path))
+    assert done.returncode != 0 and not done.stdout
+    assert f"{bench}.dat" in done.stderr
+
+
+def test_command_without_vdd_or_run_folder_fails(tmp_path):
+    path = write_wrdata(tmp_path / "train.dat", *train())
+    no_vdd = run_measure("train", path, environment=bench_environment(tmp_path, None))
+    assert no_vdd.returncode != 0 and "SIGNOFF_VDD" in no_vdd.stderr
+
+    no_folder = run_measure("train", environment=bench_environment(None))
+    assert no_folder.returncode != 0 and "SIGNOFF_DIR" in no_folder.stderr
