@@ -31,7 +31,9 @@ let vdg = v(xdut.d) - v(xdut.bb)
 meas tran vdg_max max vdg
 let bb_ps = (bb_fall - bb_rise)*1e12
 echo "bb_ps = $&bb_ps"
+let bb_peak_rel = bb_peak/vddc
 echo "bb_peak_v = $&bb_peak"
+echo "bb_peak_rel = $&bb_peak_rel"
 echo "vd_max_v = $&vd_max"
 echo "vdg_max_v = $&vdg_max"
 

@@ -18,13 +18,11 @@ set wr_singlescale
 set wr_vecnames
 
 tran 10p 3.006u 0 1n
-let bb = v(xdut.bb)
-wrdata startup_fast.dat v(ck) v(out) bb
+wrdata startup_fast.dat v(ck) v(out) v(xdut.bb)
 
 alterparam ramp=1m
 reset
 tran 10p 1.002006m 0 500n
-let bb = v(xdut.bb)
-wrdata startup_slow.dat v(ck) v(out) bb
+wrdata startup_slow.dat v(ck) v(out) v(xdut.bb)
 .endc
 .end

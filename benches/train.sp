@@ -21,9 +21,8 @@ RANT out 0 50
 set num_threads=1
 op
 tran 2p 566n 0 20p
-let bb = v(xdut.bb)
 set wr_singlescale
 set wr_vecnames
-wrdata train.dat v(ck) v(out) bb
+wrdata train.dat v(ck) v(out) v(xdut.bb)
 .endc
 .end

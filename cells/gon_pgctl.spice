@@ -1,7 +1,7 @@
 .subckt gon_pgctl CK GO EN ENB CKEND VDD VSS
 
 * power-on clear
-XMRC porc VSS VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1        ; weak pull-up, about 1 us to trip with the mim below
+XMRC porc VSS VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1         ; off below its threshold, then trips 0.2 us after a 1 us ramp at tt, 0.7 us at ss_cold
 XCRC porc VSS cap_cmim w=20u l=20u                          ; 0.6 pF timing capacitor
 XMRIP POR porc VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1      ; long l keeps the slow-edge crowbar small
 XMRIN POR porc VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1      ; long l, as its pmos

@@ -15,6 +15,7 @@ LOBE_SHARE = 0.25
 DEAD_OUT = 0.05
 TRAIN_EDGES = 4
 BENCHES = ("pulse", "train", "startup")
+FALLBACK = "Transient op started"
 
 
 class WaveformError(ValueError):
@@ -252,6 +253,14 @@ def column(columns, name):
     return columns[key]
 
 
+def check_operating_point(log):
+    # ngspice falls back to a transient when the dc operating point fails, and leaves the
+    # latches wherever that run stopped, so such a run is refused
+    text = Path(log).read_text(errors="replace")
+    if FALLBACK in text:
+        raise WaveformError(f"{log}: the operating point fell back to a transient")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m gonatra.measure",
@@ -261,21 +270,38 @@ def main(argv=None):
         "pulse": "single-pulse figures of one CK rising edge",
         "train": "pulses counted over the train bench's CK rising edges",
         "startup": "pulses before and after the first CK rising edge",
+        "op": "only the check that the run's operating point converged",
     }
+    checker = benches.add_parser("op", help=about["op"], description=about["op"])
+    checker.add_argument("log", type=Path, nargs="?", help="default $SIGNOFF_DIR/run.log")
     for bench in BENCHES:
         command = benches.add_parser(bench, help=about[bench], description=about[bench])
         command.add_argument("waveforms", type=Path, nargs="?", help=f"default $SIGNOFF_DIR/{bench}.dat")
         command.add_argument("--vdd", type=float, help="supply in volts, default $SIGNOFF_VDD")
         command.add_argument("--ck", default="v(ck)", help="vector of the macro's CK pin")
         command.add_argument("--out", default="v(out)", help="vector across the 50 ohm load")
+        command.add_argument("--suffix", default="", help="appended to each figure's name")
         if bench != "pulse":
             command.add_argument("--bb", default="v(bb)", help="vector of the baseband pulse")
 
     # a bare FILE is the pulse bench, so older post scripts keep working
     argv = list(sys.argv[1:] if argv is None else argv)
-    if argv and not argv[0].startswith("-") and argv[0] not in BENCHES:
+    if argv and not argv[0].startswith("-") and argv[0] not in BENCHES + ("op",):
         argv.insert(0, "pulse")
     arguments = parser.parse_args(argv)
+
+    directory = os.environ.get("SIGNOFF_DIR")
+    log = getattr(arguments, "log", None) or (Path(directory) / "run.log" if directory else None)
+    try:
+        if arguments.bench == "op" and log is None:
+            raise WaveformError("no log given and SIGNOFF_DIR is not set")
+        if log is not None and (arguments.bench == "op" or log.exists()):
+            check_operating_point(log)
+    except (OSError, WaveformError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    if arguments.bench == "op":
+        return 0
 
     vdd = arguments.vdd
     if vdd is None:
@@ -309,6 +335,7 @@ def main(argv=None):
         return 1
 
     for name, value in figures._asdict().items():
+        name += f"_{arguments.suffix}" if arguments.suffix else ""
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 

@@ -580,3 +580,27 @@ def test_command_without_vdd_or_run_folder_fails(tmp_path):
 
     no_folder = run_measure("train", environment=bench_environment(None))
     assert no_folder.returncode != 0 and "SIGNOFF_DIR" in no_folder.stderr
+
+
+def test_operating_point_fallback_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Initial Transient Solution\nvdd  1.2\n")
+    assert run_measure("op", environment=bench_environment(tmp_path)).returncode == 0
+
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nTransient op started\n")
+    fallback = run_measure("op", environment=bench_environment(tmp_path))
+    assert fallback.returncode != 0 and "transient" in fallback.stderr
+
+
+def test_operating_point_log_missing_fails(tmp_path):
+    assert run_measure("op", environment=bench_environment(tmp_path)).returncode != 0
+    assert run_measure("op", environment=bench_environment(None)).returncode != 0
+
+
+def test_suffix_names_each_figure(tmp_path, record):
+    time, ck, out = record
+    lines = ["time v(ck) v(out)"] + [f"{t:.12e} {c:.6e} {o:.6e}" for t, c, o in zip(time, ck, out)]
+    (tmp_path / "pulse.dat").write_text("\n".join(lines) + "\n")
+    result = run_measure("pulse", "--suffix", "fast", environment=bench_environment(tmp_path))
+    assert result.returncode == 0
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names and all(name.endswith("_fast") for name in names)
