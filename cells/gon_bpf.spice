@@ -1,0 +1,62 @@
+.subckt gon_bpf D OUT VDD VSS
+
+* first resonator, biases the drain at vdd
+XL1 VDD D VSS gon_ind l=500p                                 ; with XL2 0.25 nH, the drain's impedance that holds the ring within the cascode's ratings
+XL2 VDD D VSS gon_ind l=500p                                 ; as XL1
+XC1 D VSS cap_cmim w=37.03u l=37.03u                         ; 2.35 pF at the drain less the driver's 0.32 pF, the wire and the inductors' ends
+
+* coupling and shunt resonator
+XCS D P cap_cmim w=23.29u l=23.29u                           ; series capacitor of the Norton section, ratio 0.70
+XLP P VSS VSS gon_ind l=937p                                 ; 1.18 nH ideal, shortened to offset the Q = 10 losses
+XCP P VSS cap_cmim w=17.46u l=17.46u                         ; Norton section, raised by the losses' correction
+
+* output section
+XLS P OUT VSS gon_ind l=1090p                                ; series inductor of the Norton section toward the load
+XC2 OUT VSS cap_cmim w=8.61u l=8.61u                         ; last shunt capacitor of 287 fF with the 0.2 pF pad, the wire and the inductor's end
+
+* wire loads
+XCWD D VSS cparasitic c=20f                                  ; driver to the inductors and XC1
+XCWO OUT VSS cparasitic c=20f                                ; XC2 to the pad
+
+* decoupling, 338 pF holds the supply droop under 2% at tt with 1 ohm and 1 nH of feed
+XCD1 VDD VSS cap_cmim w=75u l=75u                            ; 8.4 pF, the largest mim of the kit
+XCD2 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD3 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD4 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD5 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD6 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD7 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD8 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD9 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD10 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD11 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD12 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD13 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD14 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD15 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD16 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD17 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD18 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD19 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD20 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD21 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD22 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD23 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD24 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD25 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD26 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD27 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD28 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD29 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD30 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD31 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD32 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD33 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD34 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD35 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD36 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD37 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD38 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD39 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+XCD40 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
+.ends gon_bpf
