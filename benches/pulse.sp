@@ -26,15 +26,25 @@ let half = vddc/2
 meas tran bb_rise when v(xdut.bb)=$&half rise=1
 meas tran bb_fall when v(xdut.bb)=$&half fall=1
 meas tran bb_peak max v(xdut.bb)
-meas tran vd_max max v(xdut.d)
-let vdg = v(xdut.d) - v(xdut.bb)
-meas tran vdg_max max vdg
+* ratings of the cascoded driver's two devices: drain-source and drain-gate
+let x = v(xdut.xcore.xcdrv.x)
+let vds_cascode = v(xdut.d) - x
+let vdg_cascode = v(xdut.d) - v(vdd)
+let vdg_switch = x - v(xdut.bb)
+meas tran vds_c max vds_cascode
+meas tran vds_s max x
+meas tran vdg_c max vdg_cascode
+meas tran vdg_s max vdg_switch
+meas tran vd_node max v(xdut.d)
+let vd_max = max(vds_c, vds_s)
+let vdg_max = max(vdg_c, vdg_s)
 let bb_ps = (bb_fall - bb_rise)*1e12
 echo "bb_ps = $&bb_ps"
 let bb_peak_rel = bb_peak/vddc
 echo "bb_peak_v = $&bb_peak"
 echo "bb_peak_rel = $&bb_peak_rel"
 echo "vd_max_v = $&vd_max"
+echo "vd_node_v = $&vd_node"
 echo "vdg_max_v = $&vdg_max"
 
 * rail margin: ckd's rise after both gated rails last stood outside 5% of their rails
