@@ -19,9 +19,11 @@ set num_threads=1
 * idle balance with ck low, then with ck high
 op
 let p_low = -vddc*i(vsup)*1e6
+set p_low = $&p_low
 alter vck dc=$&vddc
 op
 let p_high = -vddc*i(vsup)*1e6
+set p_high = $&p_high
 alter vck dc=0
 
 * one pulse, then 1 us of hold with ck low
@@ -29,9 +31,9 @@ tran 10p 1.002u 0 0.5n
 meas tran i_hold avg i(vsup) from=0.902u to=1.002u
 meas tran en_end find v(xdut.xcore.en) at=1.002u
 let p_hold = -vddc*i_hold*1e6
-let p0_uw = max(max(p_low, p_high), p_hold)
-echo "p0_ck_low_uw = $&p_low"
-echo "p0_ck_high_uw = $&p_high"
+let p0_uw = max(max($p_low, $p_high), p_hold)
+echo "p0_ck_low_uw = $p_low"
+echo "p0_ck_high_uw = $p_high"
 echo "p0_hold_uw = $&p_hold"
 echo "p0_uw = $&p0_uw"
 echo "en_v = $&en_end"
