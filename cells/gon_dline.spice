@@ -11,8 +11,8 @@ XM4P d4 d3 VDDV VDD sg13_lv_pmos w=1u l=0.18u ng=1          ; as stage 1
 XM4N d4 d3 VSS VSS sg13_lv_nmos w=0.5u l=0.18u ng=1         ; as stage 1
 XM5P d5 d4 VDD VDD sg13_lv_pmos w=1u l=0.18u ng=1           ; as stage 1
 XM5N d5 d4 VSSV VSS sg13_lv_nmos w=0.5u l=0.18u ng=1        ; as stage 1
-XM6P CKD d5 VDDV VDD sg13_lv_pmos w=3u l=0.13u ng=1         ; sharp ckd edge into ecomb
-XM6N CKD d5 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1        ; half the pmos for equal edges
+XM6P CKD d5 VDDV VDD sg13_lv_pmos w=6u l=0.13u ng=2         ; sharp ckd edge into ecomb
+XM6N CKD d5 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1        ; half the pmos for equal edges
 
 * hold, ckd to ckend
 XM7P d7 CKD VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1          ; long l, ckend must follow bb's trailing edge at every corner

@@ -1,20 +1,20 @@
 .subckt gon_ecomb CKD BB VDDV VSSV VDD VSS
 
 * a: three stages, falls on ckd's rise
-XMA1P a1 CKD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1          ; idle 1, fanout 4 from ckd
-XMA1N a1 CKD VSSV VSS sg13_lv_nmos w=2.5u l=0.13u ng=1       ; leading edge through the footer
+XMA1P a1 CKD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2          ; idle 1, wide for width sigma
+XMA1N a1 CKD VSSV VSS sg13_lv_nmos w=5u l=0.13u ng=1         ; leading edge through the footer
 XMA2P a2 a1 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4          ; full rail, 220 fF next would droop vddv
 XMA2N a2 a1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2          ; fanout about 4
 XMA3P A a2 VDD VDD sg13_lv_pmos w=72u l=0.13u ng=15          ; a returns high before bn falls
 XMA3N A a2 VSS VSS sg13_lv_nmos w=45u l=0.13u ng=9           ; fast fall into the 680 fF pull-up gate
 
 * bn: six stages, rises tau after a falls
-XMB1P b1 CKD VDD VDD sg13_lv_pmos w=2u l=0.14u ng=1          ; l sets tau, 1 um and more for width sigma
-XMB1N b1 CKD VSSV VSS sg13_lv_nmos w=1.2u l=0.14u ng=1       ; as its pmos
-XMB2P b2 b1 VDDV VDD sg13_lv_pmos w=2u l=0.14u ng=1          ; as b1
-XMB2N b2 b1 VSS VSS sg13_lv_nmos w=1.2u l=0.14u ng=1         ; as b1
-XMB3P b3 b2 VDD VDD sg13_lv_pmos w=2.4u l=0.14u ng=1         ; as b1, fanout 4 into b4
-XMB3N b3 b2 VSSV VSS sg13_lv_nmos w=1.5u l=0.14u ng=1        ; as b1
+XMB1P b1 CKD VDD VDD sg13_lv_pmos w=6u l=0.16u ng=2          ; l sets tau, width and length for width sigma
+XMB1N b1 CKD VSSV VSS sg13_lv_nmos w=3.6u l=0.16u ng=1       ; as its pmos
+XMB2P b2 b1 VDDV VDD sg13_lv_pmos w=6u l=0.16u ng=2          ; as b1
+XMB2N b2 b1 VSS VSS sg13_lv_nmos w=3.6u l=0.16u ng=1         ; as b1
+XMB3P b3 b2 VDD VDD sg13_lv_pmos w=6u l=0.16u ng=2          ; as b1, fanout 2 into b4
+XMB3N b3 b2 VSSV VSS sg13_lv_nmos w=3.6u l=0.16u ng=1        ; as b1
 XMB4P b4 b3 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2          ; full rail from here, fanout about 3.5
 XMB4N b4 b3 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2           ; fanout about 3.5
 XMB5P b5 b4 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=7          ; fanout about 3.5
