@@ -14,7 +14,7 @@ signoff:
 
 pulse:
 	signoff sim $(CONFIG) pulse --corner tt
-	$(PYTHON) -m gonatra.plot $(SIM)/pulse.dat --vdd 1.2 --out build/pulse_tt.png
+	$(PYTHON) -m gonatra.plot $(SIM)/pulse.dat --vdd 1.2 --out doc/pulse_tt.png
 
 sizing:
 	$(PYTHON) sizing/gmid.py

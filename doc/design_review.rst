@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any design work by working concrete cases through it, with no
+simulation. The faults found, the fix for each and the run that now covers it are below. Rows named
+here are those of ``signoff/gonatra.toml``; a bench named alone runs at every corner.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A driver sized for 25 mA peak at tt gives 0.07 to 0.15 pJ and 0.3 to 0.5 Vpp at the slow
+       corners, where drive is about 0.55 of typical.
+     - breaks pulse energy and amplitude
+     - Driver, edge combiner and decoupling sized at the slow corners. The switch is 370 um and
+       gives about 60 mA at ss_hot.
+     - pulse bench: pulse_vpp, pulse_energy
+   * - 2
+     - The gated rail droops while the last stage charges the driver gate, and BB peaks 10% low.
+     - breaks pulse energy at ss
+     - Every stage that drives more than about 20 fF, and the NOR that drives BB, is on the full
+       rails. BB peaks at 1.01 VDD or more at every corner.
+     - bb_peak (pulse bench)
+   * - 3
+     - The model's rectangle taken as peak current times 50 ohm and BB's width is off by -38% to
+       +73% of E_P across corners.
+     - breaks model agreement
+     - The model will take the equal-energy rectangle of the drain current and Z21 from an AC run.
+       The model is not built yet and is on the pending list.
+     - model bench (pending)
+   * - 4
+     - The baseband width is a difference of lv delays, so it spans about 55 to 127 ps over the
+       corners, and a sinc null can fall in band.
+     - risk to band and E_P
+     - The band edges and E_P are judged at every corner, and the pulse bench prints bb_ps. The
+       width is 95 ps at tt, 75 ps at ff_hot and 150 ps at the slow corners; the band stays
+       3.4 to 9.1 GHz.
+     - pulse bench: band_low, band_high, band_width, bb_ps
+   * - 5
+     - Wake-up scaled from tt misses the slow lv delays and reaches 1.9 to 2.1 ns at ss_hot.
+     - risk to wake-up
+     - Each part budgeted at ss_hot. The delay line runs on the gated rails, so CKD follows the
+       rails' recovery, and CKD's margin over the rails is a row.
+     - wake_up and rail_margin (pulse bench)
+   * - 6
+     - A symmetric latch may power up set, or clear with the gated rails near 0 V, so the first
+       pulses are extra, missing or weak.
+     - breaks the function
+     - A reset-dominant latch whose hold device is weak on the GO side, and a power-on clear from
+       an sg13_hv pull-up on a MIM timing capacitor. The clear holds while VDD is under the hv
+       threshold and for about 0.2 us after a 1 us ramp at tt.
+     - startup bench at tt and ss_cold: startup_quiet_fast, startup_first_fast,
+       startup_quiet_slow, startup_first_slow
+   * - 7
+     - The drain rings 0.5 to 1.3 V above VDD after the pulse, above the sg13_lv ratings at ff_hot.
+     - breaks reliability
+     - An sg13_lv cascode with its gate on VDD (an sg13_hv cascode gives too little current at a
+       1.2 V gate). The rows hold each device's drain-source and drain-gate voltage.
+     - drain_max, drain_gate_max at ff_hot (pulse bench)
+   * - 8
+     - A plain pulse total reads 4 for a missed edge plus a stray pulse.
+     - a broken macro could pass
+     - The train bench counts rising-edge windows with exactly one OUT pulse and one BB excursion,
+       less every pulse elsewhere, and prints the extras apart.
+     - function_tt, function; planted fault bn_tap_early
+   * - 9
+     - If EN never falls, standby power and the pulse count still pass.
+     - a broken circuit could pass
+     - The standby bench prints EN at the end of a 1 us hold after a pulse.
+     - switch_release (standby bench)
+   * - 10
+     - The idle balance of the rails takes milliseconds, hours of CPU as a transient.
+     - breaks the CI time aim
+     - Every bench starts from a DC operating point with the latch set by a nodeset and the
+       switches open. A run whose operating point fell back to a transient fails in its post
+       script.
+     - every bench's post script
+   * - 11
+     - lv buffers for the switch gates leak 2 to 3 uW at ff_hot against a 0.3 uW budget.
+     - risk to the budget
+     - Control stays sg13_lv, budgeted at ff_hot. The whole macro draws 3.9 uW at ff_hot.
+     - standby_power_fast (stretch)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The baseband sigma bench simulated the delay line, edge combiner and driver gate as separate
+       leaves, so an extracted core, drawn as one cell, would have no place in it and the row could
+       pass on the schematic while failing on the layout.
+     - risk to baseband sigma on the extracted core
+     - The core (control, switches, delay line, edge combiner and driver) is one subcircuit,
+       gon_core, with BB as a pin. The macro and the sigma bench both instantiate it, so an
+       extracted core replaces it in both.
+     - baseband_sigma (bbmc bench)
+
+Changes to the architecture during the first cut
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - A
+     - A NOR followed by a tapered inverter string cannot carry a pulse of one FO4 delay (70 ps at
+       tt in this kit): the pulse died in the second stage, and a skewed taper widened it to
+       232 ps.
+     - breaks the function
+     - A and BN are tapered as steps and drive one full-rail NOR that drives BB directly.
+     - pulse and train benches; bbmc
+   * - B
+     - Neither the filter's impedance at D nor an sg13_hv cascode holds the sg13_lv ratings at
+       ff_hot while keeping E_P at the slow corners.
+     - breaks reliability or pulse energy
+     - The driver is an sg13_lv switch under an sg13_lv cascode. The first inductor is two 0.5 nH
+       inductors in parallel, and the filter's decoupling is 338 pF.
+     - drain_max, drain_gate_max, pulse_energy
