@@ -20,6 +20,7 @@ sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/invdelay.py
 	$(PYTHON) sizing/filter.py
+	$(PYTHON) sizing/driver_filter.py
 
 clean:
 	rm -rf build
