@@ -9,10 +9,10 @@ XMRIN POR porc VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1      ; long l, as its pmo
 * ck rising-edge detector
 XMI1P ckb1 CK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        ; small input load on the 100 ohm ck feed
 XMI1N ckb1 CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; half the pmos for equal edges
-XMI2P ckd2 ckb1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1     ; long l stretches the set pulse to about 150 ps
+XMI2P ckd2 ckb1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1     ; long l, the set pulse lasts about 0.5 ns, under ck's 1 ns least high time
 XMI2N ckd2 ckb1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1     ; long l, as its pmos
 XMI3P ckdl ckd2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1     ; long l; ckdl is ck delayed and inverted
-XMI3N ckdl ckd2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1     ; long l, second delay stage
+XMI3N ckdl ckd2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1     ; long l, as its pmos
 
 * set pulse = ck and ckdl
 XMS1P setb CK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        ; nand pull-up
