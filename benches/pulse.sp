@@ -1,19 +1,6 @@
 Gonatra single pulse from the idle balance
-.include $ROOT/cells/gon_core.spice
-.include $ROOT/cells/gon_top.spice
-
-* supply, ck source and antenna
-VSUP sup 0 {vdd}
-RSUP sup vdd 1
+.include $ROOT/benches/macro_idle.spice
 VCK cksrc 0 DC 0 PWL(0 0 1n 0 1.1n {vdd})
-RCK cksrc ck 100
-XDUT ck out vdd 0 gon_top
-CPAD out 0 0.2p
-RANT out 0 50
-
-* idle balance: latch cleared, power-on clear run out, switches open
-.nodeset v(xdut.xcore.go)=0 v(xdut.xcore.xpgctl.gob)={vdd} v(xdut.xcore.xpgctl.porc)={vdd}
-.csparam vddc={vdd}
 
 .control
 set num_threads=1
