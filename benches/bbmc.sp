@@ -3,7 +3,8 @@ Gonatra baseband width, one mismatch sample
 
 * the core with its filter load, one ck edge
 VSUP sup 0 {vdd}
-RSUP sup vdd 1
+RSUP sup bond 1
+LSUP bond vdd 1n
 VCK cksrc 0 DC 0 PWL(0 0 0.5n 0 0.6n {vdd})
 RCK cksrc ck 100
 XCORE ck d bb vdd 0 gon_core

@@ -2,7 +2,8 @@
 .include $ROOT/cells/gon_core.spice
 .include $ROOT/cells/gon_top.spice
 VSUP sup 0 {vdd}
-RSUP sup vdd 1
+RSUP sup bond 1
+LSUP bond vdd 1n
 RCK cksrc ck 100
 XDUT ck out vdd 0 gon_top
 CPAD out 0 0.2p

@@ -5,7 +5,8 @@ Gonatra power-up, then the first ck edge
 
 * supply ramps from 0 with ck low; the first edge comes 2 us after the ramp
 VSUP sup 0 PWL(0 0 {ramp} {vdd})
-RSUP sup vdd 1
+RSUP sup bond 1
+LSUP bond vdd 1n
 VCK cksrc 0 PWL(0 0 {ramp+2u} 0 {ramp+2u+100p} {vdd})
 RCK cksrc ck 100
 XDUT ck out vdd 0 gon_top

@@ -7,12 +7,8 @@ XM2P d2 d1 VDDV VDD sg13_lv_pmos w=1u l=0.18u ng=1          ; as stage 1
 XM2N d2 d1 VSS VSS sg13_lv_nmos w=0.5u l=0.18u ng=1         ; as stage 1
 XM3P d3 d2 VDD VDD sg13_lv_pmos w=1u l=0.18u ng=1           ; as stage 1
 XM3N d3 d2 VSSV VSS sg13_lv_nmos w=0.5u l=0.18u ng=1        ; as stage 1
-XM4P d4 d3 VDDV VDD sg13_lv_pmos w=1u l=0.18u ng=1          ; as stage 1
-XM4N d4 d3 VSS VSS sg13_lv_nmos w=0.5u l=0.18u ng=1         ; as stage 1
-XM5P d5 d4 VDD VDD sg13_lv_pmos w=1u l=0.18u ng=1           ; as stage 1
-XM5N d5 d4 VSSV VSS sg13_lv_nmos w=0.5u l=0.18u ng=1        ; as stage 1
-XM6P CKD d5 VDDV VDD sg13_lv_pmos w=6u l=0.13u ng=2         ; sharp ckd edge into ecomb
-XM6N CKD d5 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1        ; half the pmos for equal edges
+XM6P CKD d3 VDDV VDD sg13_lv_pmos w=6u l=0.13u ng=2         ; sharp ckd edge into ecomb
+XM6N CKD d3 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1        ; half the pmos for equal edges
 
 * hold, ckd to ckend
 XM7P d7 CKD VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1          ; long l, ckend must follow bb's trailing edge at every corner
@@ -27,6 +23,16 @@ XM11P d11 d10 VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1        ; as stage 7
 XM11N d11 d10 VSSV VSS sg13_lv_nmos w=0.5u l=0.25u ng=1     ; as stage 7
 XM12P CKEND d11 VDDV VDD sg13_lv_pmos w=1u l=0.25u ng=1     ; ckend drives pgctl's two nors
 XM12N CKEND d11 VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1    ; as stage 7
-XCW1 CKD VSS cparasitic c=3f                                ; wire to ecomb
-XCW2 CKEND VSS cparasitic c=5f                              ; wire back to pgctl
+
+* estimated wire loads until drawn
+XCW1 d1 VSS cparasitic c=2f
+XCW2 d2 VSS cparasitic c=2f
+XCW3 d3 VSS cparasitic c=2f
+XCW7 d7 VSS cparasitic c=2f
+XCW8 d8 VSS cparasitic c=2f
+XCW9 d9 VSS cparasitic c=2f
+XCW10 d10 VSS cparasitic c=2f
+XCW11 d11 VSS cparasitic c=2f
+XCW12 CKD VSS cparasitic c=8f                                ; to the edge combiner and the hold chain
+XCW13 CKEND VSS cparasitic c=10f                             ; back to the control block
 .ends gon_dline

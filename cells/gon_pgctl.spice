@@ -33,7 +33,6 @@ XMB1P bp1 set VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1        ; two-high stack
 XMB2P gob GO bp1 VDD sg13_lv_pmos w=2u l=0.13u ng=1         ; stack
 XMB1N gob set VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1        ; set pull-down, fast
 XMB2N gob GO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1       ; weak hold, so the latch powers up with go low
-XCW1 GO VSS cparasitic c=3f                                 ; wire to the delay line
 
 * enable, enr = not(ck and ckdl or go or ckend or por)
 XME1P ep1 CK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1         ; parallel pair of the edge term
@@ -54,6 +53,27 @@ XMN2P ENB en1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2        ; unused direction, 
 XMN2N ENB en1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3       ; enb falls on the wake path into the header gates
 XMN3P EN enr VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4        ; en rises on the wake path into the footer gates
 XMN3N EN enr VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1         ; unused direction
-XCW2 EN VSS cparasitic c=10f                                ; wire along the footer row
-XCW3 ENB VSS cparasitic c=10f                               ; wire along the header row
+
+* estimated wire loads until drawn
+XCW1 GO VSS cparasitic c=8f                                  ; to the delay line
+XCW2 EN VSS cparasitic c=30f                                 ; along the footer row
+XCW3 ENB VSS cparasitic c=40f                                ; along the header row
+XCW4 ckb1 VSS cparasitic c=2f
+XCW5 ckd2 VSS cparasitic c=2f
+XCW6 ckdl VSS cparasitic c=2f
+XCW7 setb VSS cparasitic c=2f
+XCW8 sn VSS cparasitic c=2f
+XCW9 set VSS cparasitic c=2f
+XCW10 gob VSS cparasitic c=2f
+XCW11 gp1 VSS cparasitic c=2f
+XCW12 gp2 VSS cparasitic c=2f
+XCW13 bp1 VSS cparasitic c=2f
+XCW14 ep1 VSS cparasitic c=2f
+XCW15 ep2 VSS cparasitic c=2f
+XCW16 ep3 VSS cparasitic c=2f
+XCW17 en0 VSS cparasitic c=2f
+XCW18 enr VSS cparasitic c=2f
+XCW19 en1 VSS cparasitic c=2f
+XCW20 POR VSS cparasitic c=2f
+XCW21 porc VSS cparasitic c=2f
 .ends gon_pgctl

@@ -13,6 +13,8 @@ XMF2 VSSV EN VSS VSS sg13_hv_nmos w=30u l=0.45u ng=6        ; as xmf1
 * rail decoupling
 XCD1 VDDV VSS cap_cmim w=20u l=20u                          ; 0.6 pF holds vddv through the gated edge stages
 XCD2 VDD VSSV cap_cmim w=20u l=20u                          ; 0.6 pF holds vssv through the edge stages
-XCW1 VDDV VSS cparasitic c=20f                              ; rail wire
-XCW2 VSSV VSS cparasitic c=20f                              ; rail wire
+
+* estimated wire loads until drawn
+XCW1 VDDV VSS cparasitic c=60f                               ; rail along the gated stages
+XCW2 VSSV VSS cparasitic c=60f                               ; rail along the gated stages
 .ends gon_psw
