@@ -12,7 +12,7 @@ XBPF d out vdd 0 gon_bpf
 CPAD out 0 0.2p
 RANT out 0 50
 
-.nodeset v(xcore.go)=0 v(xcore.xpgctl.gob)={vdd} v(xcore.xpgctl.porc)={vdd}
+.nodeset v(xcore.go)=0 v(xcore.xpgctl.gob)={vdd} v(xcore.xpgctl.porn)=0
 .csparam vddc={vdd}
 
 .control

@@ -10,5 +10,5 @@ CPAD out 0 0.2p
 RANT out 0 50
 
 * idle balance: latch cleared, power-on clear run out, switches open
-.nodeset v(xdut.xcore.go)=0 v(xdut.xcore.xpgctl.gob)={vdd} v(xdut.xcore.xpgctl.porc)={vdd}
+.nodeset v(xdut.xcore.go)=0 v(xdut.xcore.xpgctl.gob)={vdd} v(xdut.xcore.xpgctl.porn)=0
 .csparam vddc={vdd}

@@ -18,7 +18,7 @@ XC2 OUT VSS cap_cmim w=8.61u l=8.61u                         ; last shunt capaci
 XCWD D VSS cparasitic c=20f                                  ; driver to the inductors and XC1
 XCWO OUT VSS cparasitic c=20f                                ; XC2 to the pad
 
-* decoupling, 338 pF holds the supply droop under 2% at tt with 1 ohm and 1 nH of feed
+* decoupling beside the driver, 168 pF, the least that holds bb_peak and the ss_hot amplitude behind 1 ohm and 1 nH (decap sweep)
 XCD1 VDD VSS cap_cmim w=75u l=75u                            ; 8.4 pF, the largest mim of the kit
 XCD2 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
 XCD3 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
@@ -39,24 +39,4 @@ XCD17 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
 XCD18 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
 XCD19 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
 XCD20 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD21 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD22 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD23 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD24 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD25 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD26 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD27 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD28 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD29 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD30 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD31 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD32 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD33 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD34 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD35 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD36 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD37 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD38 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD39 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD40 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
 .ends gon_bpf

@@ -1,10 +1,12 @@
 .subckt gon_pgctl CK GO EN ENB CKEND VDD VSS
 
-* power-on clear
-XMRC porc VSS VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1         ; off below its threshold, then trips 0.2 us after a 1 us ramp at tt, 0.7 us at ss_cold
-XCRC porc VSS cap_cmim w=20u l=20u                          ; 0.6 pF timing capacitor
-XMRIP POR porc VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1      ; long l keeps the slow-edge crowbar small
-XMRIN POR porc VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1      ; long l, as its pmos
+* power-on clear, porn follows a rising vdd and then decays, a falling vdd pulls it under 0
+XCRC VDD porn cap_cmim w=20u l=20u                          ; 0.6 pF timing capacitor
+XMRC porn VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1         ; decay, por ends about 0.3 us after a 1 us ramp at tt
+XMRIP porb porn VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1       ; long l keeps the slow-edge crowbar small
+XMRIN porb porn VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1       ; long l, as its pmos
+XMR2P POR porb VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1      ; as the first inverter
+XMR2N POR porb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1      ; as the first inverter
 
 * ck rising-edge detector
 XMI1P ckb1 CK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        ; small input load on the 100 ohm ck feed
@@ -75,5 +77,6 @@ XCW17 en0 VSS cparasitic c=2f
 XCW18 enr VSS cparasitic c=2f
 XCW19 en1 VSS cparasitic c=2f
 XCW20 POR VSS cparasitic c=2f
-XCW21 porc VSS cparasitic c=2f
+XCW21 porn VSS cparasitic c=2f
+XCW22 porb VSS cparasitic c=2f
 .ends gon_pgctl

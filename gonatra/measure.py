@@ -37,6 +37,11 @@ class Train(NamedTuple):
     extra_bb: int
 
 
+class Windows(NamedTuple):
+    vpp_min: float
+    ep_min_pj: float
+
+
 class Startup(NamedTuple):
     pulses_before: int
     pulses_after: int
@@ -229,6 +234,20 @@ def count_pulses(time, ck, out, bb, vdd, edge_count=None):
     return Train(single - sum(extras), *extras)
 
 
+def window_levels(time, ck, out, vdd, load=LOAD_OHMS):
+    time, ck, out = (np.asarray(values, dtype=float) for values in (time, ck, out))
+    edges, ends = windows(time, ck, vdd)
+    levels = []
+    for first, close in zip(edges, ends):
+        inside = (time >= first) & (time <= close)
+        if inside.sum() < 2:
+            raise WaveformError(f"no samples in the window after the CK edge at {first * 1e9:.3f} ns")
+        energy = np.trapezoid(out[inside] ** 2, time[inside]) / load
+        levels.append((np.ptp(out[inside]), energy * 1e12))
+    vpp, energy = np.array(levels).T
+    return Windows(float(vpp.min()), float(energy.min()))
+
+
 def measure_startup(time, ck, out, bb, vdd):
     time, ck, out, bb = (np.asarray(values, dtype=float) for values in (time, ck, out, bb))
     edges, ends = windows(time, ck, vdd)
@@ -268,7 +287,7 @@ def main(argv=None):
     benches = parser.add_subparsers(dest="bench", required=True, metavar="{" + ",".join(BENCHES) + "}")
     about = {
         "pulse": "single-pulse figures of one CK rising edge",
-        "train": "pulses counted over the train bench's CK rising edges",
+        "train": "pulses counted over the train bench's CK rising edges, and the least pulse in its windows",
         "startup": "pulses before and after the first CK rising edge",
         "op": "only the check that the run's operating point converged",
     }
@@ -325,16 +344,17 @@ def main(argv=None):
         ck = column(columns, arguments.ck)
         out = column(columns, arguments.out)
         if arguments.bench == "pulse":
-            figures = measure_pulse(time, ck, out, vdd=vdd)
+            figures = measure_pulse(time, ck, out, vdd=vdd)._asdict()
         elif arguments.bench == "train":
-            figures = count_pulses(time, ck, out, column(columns, arguments.bb), vdd, edge_count=TRAIN_EDGES)
+            counted = count_pulses(time, ck, out, column(columns, arguments.bb), vdd, edge_count=TRAIN_EDGES)
+            figures = counted._asdict() | window_levels(time, ck, out, vdd)._asdict()
         else:
-            figures = measure_startup(time, ck, out, column(columns, arguments.bb), vdd)
+            figures = measure_startup(time, ck, out, column(columns, arguments.bb), vdd)._asdict()
     except (OSError, WaveformError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures._asdict().items():
+    for name, value in figures.items():
         name += f"_{arguments.suffix}" if arguments.suffix else ""
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0

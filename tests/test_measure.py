@@ -10,7 +10,7 @@ import pytest
 
 from gonatra.measure import (
     Startup, Train, WaveformError, band_edges, count_pulses, main, measure_pulse, measure_startup, read_waveforms,
-    spectrum)
+    spectrum, window_levels)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -544,7 +544,7 @@ def test_train_command(tmp_path):
     write_wrdata(tmp_path / "train.dat", *train(fired() + [(stray, AMPLITUDE)]))
     done = run_measure("train", environment=bench_environment(tmp_path))
     assert done.returncode == 0, done.stderr
-    assert done.stdout == "pulses = 3\nextra_out = 1\nextra_bb = 0\n"
+    assert done.stdout.startswith("pulses = 3\nextra_out = 1\nextra_bb = 0\nvpp_min = ")
 
 
 def test_startup_command(tmp_path):
@@ -604,3 +604,34 @@ def test_suffix_names_each_figure(tmp_path, record):
     assert result.returncode == 0
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names and all(name.endswith("_fast") for name in names)
+
+
+# least pulse of the train's windows
+
+def test_window_levels_take_the_weakest_window():
+    weak = 0.3
+    out = fired()
+    out[1] = (out[1][0], weak)
+    levels = window_levels(*train(out)[:3], VDD)
+    fine = np.arange(0, 2 * CENTRE, 0.1e-12)
+    assert levels.vpp_min == pytest.approx(np.ptp(gaussian(fine, weak)), rel=0.01)
+    assert levels.ep_min_pj == pytest.approx(gaussian_energy(weak) * 1e12, rel=0.02)
+
+
+def test_window_levels_of_an_empty_window_are_zero():
+    out = fired()
+    del out[2]
+    levels = window_levels(*train(out)[:3], VDD)
+    assert levels.vpp_min == pytest.approx(0, abs=1e-6)
+    assert levels.ep_min_pj == pytest.approx(0, abs=1e-9)
+
+
+def test_train_file_prints_the_least_window(tmp_path, capsys):
+    out = fired()
+    out[3] = (out[3][0], 0.2)
+    time, ck, volts, bb = train(out)
+    path = write_wrdata(tmp_path / "train.dat", time, ck, volts, bb)
+    assert main(["train", str(path), "--vdd", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    fine = np.arange(0, 2 * CENTRE, 0.1e-12)
+    assert float(printed["vpp_min"]) == pytest.approx(np.ptp(gaussian(fine, 0.2)), rel=0.01)

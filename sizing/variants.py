@@ -1,0 +1,50 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import common
+
+COPIED = ("cells", "benches", "signoff", "gonatra")
+CONFIG = "signoff/gonatra.toml"
+
+
+def project_copy(name, edits):
+    # edits: {relative path: function of the file's text}
+    folder = common.ROOT / "build" / "sizing" / "variants" / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for part in COPIED:
+        shutil.copytree(common.ROOT / part, folder / part)
+    for path, edit in edits.items():
+        target = folder / path
+        target.write_text(edit(target.read_text()))
+    return folder
+
+
+def simulate(folder, bench, corner):
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{bench}.{corner}.log").write_text(log)
+    # a missed row also exits 1, so the figures line is what shows that the run went through
+    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", log, re.MULTILINE)
+    if not match:
+        raise common.RunError(f"{folder.name}: {bench} at {corner} printed no figures (exit {result.returncode})")
+    if "=" not in match.group(1):
+        raise common.RunError(f"{folder.name}: {bench} at {corner}: {match.group(1)}")
+    figures = {}
+    for pair in match.group(1).split(", "):
+        name, value = pair.split("=")
+        figures[name] = float(value)
+    return figures
+
+
+def replace_one(pattern, replacement):
+    def edit(text):
+        changed, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if count != 1:
+            raise common.RunError(f"{pattern} matched {count} lines, not one")
+        return changed
+    return edit
