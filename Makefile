@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/gonatra.toml
 SIM := build/signoff/gonatra.sim.pulse/spec/pulse/tt
 
-.PHONY: test unit signoff pulse sizing sweeps clean
+.PHONY: test unit signoff pulse sizing sweeps crossings clean
 
 test: unit signoff
 
@@ -21,6 +21,9 @@ sizing:
 	$(PYTHON) sizing/invdelay.py
 	$(PYTHON) sizing/filter.py
 	$(PYTHON) sizing/driver_filter.py
+
+crossings:
+	$(PYTHON) benches/crossings.py
 
 sweeps:
 	$(PYTHON) sizing/tau_sweep.py

@@ -31,7 +31,7 @@ echo "por_held_fast = $&por_held_fast"
 
 alterparam ramp=1m
 reset
-tran 10p 1.002006m 0 500n
+tran 10p 1.002006m 0 100n
 wrdata startup_slow.dat v(ck) v(out) v(xdut.bb)
 
 alterparam ramp=1u

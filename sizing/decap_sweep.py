@@ -8,7 +8,7 @@ import common  # noqa: E402
 import variants  # noqa: E402
 
 GENERATOR = "sizing/decap_sweep.py"
-COUNTS = (0, 4, 8, 12, 16, 20, 24, 32, 40)
+COUNTS = (0, 4, 8, 16, 20, 24, 32, 40, 48)
 CORNERS = ("ss_hot", "ss_cold", "tt", "ff_hot")
 FIGURES = ("bb_peak_rel", "vpp", "ep_pj", "wake_ns")
 DECAP = re.compile(r"^XCD(\d+) VDD VSS cap_cmim w=(\S+)u l=(\S+)u")

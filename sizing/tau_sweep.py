@@ -7,7 +7,7 @@ import common  # noqa: E402
 import variants  # noqa: E402
 
 GENERATOR = "sizing/tau_sweep.py"
-LENGTHS_UM = (0.4, 0.5, 0.65, 0.8, 1.0, 1.3)
+LENGTHS_UM = (0.5, 0.65, 0.8, 1.0, 1.2)
 CORNERS = ("ss_hot", "tt", "ff_hot")
 FIGURES = ("bb_ps", "bb_peak_rel", "vpp", "ep_pj", "f_lo_ghz", "f_hi_ghz")
 
