@@ -1,16 +1,30 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/gonatra.toml
+CORE := signoff/gon_core.toml
+VENV := build/venv
 SIM := build/signoff/gonatra.sim.pulse/spec/pulse/tt
 
-.PHONY: test unit signoff pulse sizing sweeps crossings clean
+.PHONY: test unit layout signoff pulse sizing sweeps crossings clean
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# gdstk beside the klayout module of the kit's python
+$(VENV)/installed:
+	rm -rf $(VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check gdstk==1.0.2
+	touch $@
+
+layout: $(VENV)/installed
+	$(VENV)/bin/python layout/gon_core.py build/gds/gon_core.gds
+
+# both configurations run whole, and a failure of the first does not skip the second
 signoff:
-	signoff run $(CONFIG)
+	status=0; signoff run $(CORE) || status=$$?; signoff run $(CONFIG) || status=$$?; exit $$status
 
 pulse:
 	signoff sim $(CONFIG) pulse --corner tt

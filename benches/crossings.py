@@ -40,12 +40,15 @@ def bound_rows():
 
 
 def configuration(name, process, vdd, temp, passives):
-    # one configuration a crossing, so that runs at different crossings use different folders
+    # one configuration a crossing, so that runs at different crossings use different folders;
+    # a crossing that sign-off already runs as a corner keeps that corner
     path = FOLDER / f"{name}.toml"
-    path.write_text(
-        f'include = "signoff/gonatra.toml"\nname = "crossing-{name}"\n\n[[corner]]\nname = "{name}"\n'
-        f'process = "{process}"\nvdd = {vdd}\ntemp = {temp}\nres = "{passives}"\ncap = "{passives}"\n'
-        f'hbt = "{passives}"\n')
+    text = f'include = "signoff/gonatra.toml"\nname = "crossing-{name}"\n'
+    corners = tomllib.loads((ROOT / "signoff/gonatra.toml").read_text()).get("corner", [])
+    if name not in {corner["name"] for corner in corners}:
+        text += (f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
+                 f'res = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\n')
+    path.write_text(text)
     return path
 
 
@@ -57,12 +60,18 @@ def run(crossing, bench):
     log = done.stdout + done.stderr
     (FOLDER / f"{name}.{bench}.log").write_text(log)
     figures = re.search(rf"^{bench} {name}: (.*)$", log, re.MULTILINE)
-    netlist = re.search(r"^Not a sign-off\. (\w+)", log, re.MULTILINE)
+    verdict = re.search(r"^Not a sign-off\. (.*)$", log, re.MULTILINE)
     if not figures or "=" not in figures.group(1):
         return {"failure": (figures.group(1) if figures else f"no figures, exit {done.returncode}")[:200]}
     values = dict(pair.split("=") for pair in figures.group(1).split(", "))
     rows = re.findall(r"^row (\w+), (met|missed)[^:]*: (.*) at " + re.escape(name) + "$", log, re.MULTILINE)
-    return {"values": values, "rows": rows, "netlist": netlist.group(1).lower() if netlist else "unknown"}
+    if not verdict:
+        netlist = "unknown"
+    elif "Extracted" in verdict.group(1) or not re.search(r"Schematic of [^;]*gon_(core|ecomb|cdrv)", verdict.group(1)):
+        netlist = "extracted core"
+    else:
+        netlist = "schematic core"
+    return {"values": values, "rows": rows, "netlist": netlist}
 
 
 def main():

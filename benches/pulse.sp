@@ -10,19 +10,19 @@ echo "idle_uw = $&p0_uw"
 
 tran 1p 5n 0 2p
 let half = vddc/2
-meas tran bb_rise when v(xdut.bb)=$&half rise=1
-meas tran bb_fall when v(xdut.bb)=$&half fall=1
-meas tran bb_peak max v(xdut.bb)
+meas tran bb_rise when v(bb)=$&half rise=1
+meas tran bb_fall when v(bb)=$&half fall=1
+meas tran bb_peak max v(bb)
 * ratings of the cascoded driver's two devices: drain-source and drain-gate
-let x = v(xdut.xcore.xcdrv.x)
-let vds_cascode = v(xdut.d) - x
-let vdg_cascode = v(xdut.d) - v(vdd)
-let vdg_switch = x - v(xdut.bb)
+let x = v(xcore.xcdrv.x)
+let vds_cascode = v(d) - x
+let vdg_cascode = v(d) - v(vdd)
+let vdg_switch = x - v(bb)
 meas tran vds_c max vds_cascode
 meas tran vds_s max x
 meas tran vdg_c max vdg_cascode
 meas tran vdg_s max vdg_switch
-meas tran vd_node max v(xdut.d)
+meas tran vd_node max v(d)
 let vd_max = max(vds_c, vds_s)
 let vdg_max = max(vdg_c, vdg_s)
 let bb_ps = (bb_fall - bb_rise)*1e12
@@ -38,8 +38,8 @@ echo "vdg_max_v = $&vdg_max"
 let up = 0.95*vddc
 let down = 0.05*vddc
 meas tran ck_rise when v(ck)=$&half rise=1
-meas tran ckd_rise when v(xdut.xcore.ckd)=$&half rise=1
-let outside = (v(xdut.xcore.vddv) lt up) or (v(xdut.xcore.vssv) gt down)
+meas tran ckd_rise when v(xcore.ckd)=$&half rise=1
+let outside = (v(xcore.vddv) lt up) or (v(xcore.vssv) gt down)
 let late = time*outside*(time lt ckd_rise)
 let rails_ok = vecmax(late)
 let rail_margin_ps = (ckd_rise - max(rails_ok, ck_rise))*1e12

@@ -18,7 +18,7 @@ alter vck dc=0
 * one pulse, then 1 us of hold with ck low
 tran 10p 1.002u 0 0.5n
 meas tran i_hold avg i(vsup) from=0.902u to=1.002u
-meas tran en_end find v(xdut.xcore.en) at=1.002u
+meas tran en_end find v(xcore.en) at=1.002u
 let p_hold = -vddc*i_hold*1e6
 let p0_uw = max(max($p_low, $p_high), p_hold)
 echo "p0_ck_low_uw = $p_low"

@@ -1,6 +1,5 @@
 Gonatra power-up, a power cycle, then the first ck edge
 .include $ROOT/cells/gon_core.spice
-.include $ROOT/cells/gon_top.spice
 .param ramp=1u cycle=0
 .csparam vddc={vdd}
 
@@ -12,7 +11,8 @@ RSUP sup bond 1
 LSUP bond vdd 1n
 VCK cksrc 0 PWL(0 0 {ramp+2u+cycle*10u} 0 {ramp+2u+cycle*10u+100p} {vdd})
 RCK cksrc ck 100
-XDUT ck out vdd 0 gon_top
+XCORE ck d bb vdd 0 gon_core
+XBPF d out vdd 0 gon_bpf
 CPAD out 0 0.2p
 RANT out 0 50
 
@@ -22,24 +22,24 @@ set wr_singlescale
 set wr_vecnames
 
 tran 10p 3.006u 0 1n
-wrdata startup_fast.dat v(ck) v(out) v(xdut.bb)
+wrdata startup_fast.dat v(ck) v(out) v(bb)
 
 * the power-on clear still holds at the end of the ramp
-meas tran por_ramp find v(xdut.xcore.xpgctl.por) at=1u
+meas tran por_ramp find v(xcore.xpgctl.por) at=1u
 let por_held_fast = por_ramp/vddc
 echo "por_held_fast = $&por_held_fast"
 
 alterparam ramp=1m
 reset
 tran 10p 1.002006m 0 100n
-wrdata startup_slow.dat v(ck) v(out) v(xdut.bb)
+wrdata startup_slow.dat v(ck) v(out) v(bb)
 
 alterparam ramp=1u
 alterparam cycle=1
 reset
 tran 10p 13.006u 0 1n
-wrdata startup_cycle.dat v(ck) v(out) v(xdut.bb)
-meas tran por_cycle find v(xdut.xcore.xpgctl.por) at=11u
+wrdata startup_cycle.dat v(ck) v(out) v(bb)
+meas tran por_cycle find v(xcore.xpgctl.por) at=11u
 let por_held_cycle = por_cycle/vddc
 echo "por_held_cycle = $&por_held_cycle"
 .endc

@@ -12,6 +12,6 @@ op
 tran 2p 566n 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata train.dat v(ck) v(out) v(xdut.bb)
+wrdata train.dat v(ck) v(out) v(bb)
 .endc
 .end

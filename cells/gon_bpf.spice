@@ -18,7 +18,7 @@ XC2 OUT VSS cap_cmim w=8.61u l=8.61u                         ; last shunt capaci
 XCWD D VSS cparasitic c=20f                                  ; driver to the inductors and XC1
 XCWO OUT VSS cparasitic c=20f                                ; XC2 to the pad
 
-* decoupling beside the driver, 202 pF, holds bb_peak and the ss_hot amplitude behind 1 ohm and 1 nH (decap sweep)
+* decoupling beside the driver, 168 pF, holds bb_peak and the ss_hot amplitude behind 1 ohm and 1 nH (decap sweep)
 XCD1 VDD VSS cap_cmim w=75u l=75u                            ; 8.4 pF, the largest mim of the kit
 XCD2 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
 XCD3 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
@@ -35,12 +35,8 @@ XCD13 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
 XCD14 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
 XCD15 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
 XCD16 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD17 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD18 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD19 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD20 VDD VSS cap_cmim w=75u l=75u                           ; as XCD1
-XCD21 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
-XCD22 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
-XCD23 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
-XCD24 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD17 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD18 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD19 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
+XCD20 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
 .ends gon_bpf

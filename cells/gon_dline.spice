@@ -23,16 +23,4 @@ XM11P d11 d10 VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1        ; as stage 7
 XM11N d11 d10 VSSV VSS sg13_lv_nmos w=0.5u l=0.25u ng=1     ; as stage 7
 XM12P CKEND d11 VDDV VDD sg13_lv_pmos w=1u l=0.25u ng=1     ; ckend drives pgctl's two nors
 XM12N CKEND d11 VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1    ; as stage 7
-
-* estimated wire loads until drawn
-XCW1 d1 VSS cparasitic c=2f
-XCW2 d2 VSS cparasitic c=2f
-XCW3 d3 VSS cparasitic c=2f
-XCW7 d7 VSS cparasitic c=2f
-XCW8 d8 VSS cparasitic c=2f
-XCW9 d9 VSS cparasitic c=2f
-XCW10 d10 VSS cparasitic c=2f
-XCW11 d11 VSS cparasitic c=2f
-XCW12 CKD VSS cparasitic c=8f                                ; to the edge combiner and the hold chain
-XCW13 CKEND VSS cparasitic c=10f                             ; back to the control block
 .ends gon_dline

@@ -11,7 +11,7 @@ XMA3P A a2 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20         ; a returns high be
 XMA3N A a2 VSS VSS sg13_lv_nmos w=100u l=0.13u ng=20         ; fast fall into the 1 pF pull-up gate starts bb
 
 * bn, two stages after the branch, rises tau after a falls
-XRTAU a2 a3 VSS rppd w=2u l=0.8u                             ; 140 ohm into b3's gate, a part of tau that the mos corners do not scale
+XRTAU a2 a3 VSS rppd w=2u l=1.1u                             ; 180 ohm into b3's gate, a part of tau that the mos corners do not scale
 XMB3P b3 a3 VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16         ; sharp edge into bn, fanout about 2
 XMB3N b3 a3 VSS VSS sg13_lv_nmos w=50u l=0.13u ng=10         ; as its pmos
 XMB6P BN b3 VDD VDD sg13_lv_pmos w=170u l=0.13u ng=34        ; fast rise into the 1.2 pF of gates that end the pulse
@@ -22,14 +22,4 @@ XMNPB np BN VDD VDD sg13_lv_pmos w=560u l=0.13u ng=112       ; holds np at vdd i
 XMNPA BB A np VDD sg13_lv_pmos w=560u l=0.13u ng=112         ; bb reaches vdd on the 550 fF driver gate for tau down to 85 ps
 XMNNA BB A VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2            ; only holds bb low in idle
 XMNNB BB BN VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24        ; ends the pulse, the driver gate to 0 in about 40 ps
-
-* wire loads until drawn, from a first extraction of the block
-XCW1 a1 VSS cparasitic c=6f
-XCW2 a2 VSS cparasitic c=20f                                 ; branches to a and bn
-XCW3 a3 VSS cparasitic c=8f
-XCW4 b3 VSS cparasitic c=36f
-XCW5 A VSS cparasitic c=97f                                  ; along 112 pull-up fingers
-XCW6 BN VSS cparasitic c=111f                                ; along 112 pull-up fingers and the pull-down
-XCW7 np VSS cparasitic c=164f                                ; between the interleaved pull-ups
-XCW8 BB VSS cparasitic c=170f                                ; along the driver's gate fingers
 .ends gon_ecomb

@@ -55,28 +55,4 @@ XMN2P ENB en1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2        ; unused direction, 
 XMN2N ENB en1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3       ; enb falls on the wake path into the header gates
 XMN3P EN enr VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4        ; en rises on the wake path into the footer gates
 XMN3N EN enr VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1         ; unused direction
-
-* estimated wire loads until drawn
-XCW1 GO VSS cparasitic c=8f                                  ; to the delay line
-XCW2 EN VSS cparasitic c=30f                                 ; along the footer row
-XCW3 ENB VSS cparasitic c=40f                                ; along the header row
-XCW4 ckb1 VSS cparasitic c=2f
-XCW5 ckd2 VSS cparasitic c=2f
-XCW6 ckdl VSS cparasitic c=2f
-XCW7 setb VSS cparasitic c=2f
-XCW8 sn VSS cparasitic c=2f
-XCW9 set VSS cparasitic c=2f
-XCW10 gob VSS cparasitic c=2f
-XCW11 gp1 VSS cparasitic c=2f
-XCW12 gp2 VSS cparasitic c=2f
-XCW13 bp1 VSS cparasitic c=2f
-XCW14 ep1 VSS cparasitic c=2f
-XCW15 ep2 VSS cparasitic c=2f
-XCW16 ep3 VSS cparasitic c=2f
-XCW17 en0 VSS cparasitic c=2f
-XCW18 enr VSS cparasitic c=2f
-XCW19 en1 VSS cparasitic c=2f
-XCW20 POR VSS cparasitic c=2f
-XCW21 porn VSS cparasitic c=2f
-XCW22 porb VSS cparasitic c=2f
 .ends gon_pgctl

@@ -112,6 +112,64 @@ Second review of the plan
        extracted core replaces it in both.
      - baseband_sigma (bbmc bench)
 
+Review of the first cut
+-----------------------
+
+The first cut met every row at the four corners on the schematic, but with margins that a drawn
+core would not keep. The review re-ran copies of its benches with added wire loads, more mismatch
+seeds, a power cycle and six crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The baseband width at ss_hot was 153 ps, past the top of the amplitude's curve against
+       width, and a few fF more on the slow BN front stages took the amplitude under 0.7 Vpp.
+     - breaks amplitude and energy once drawn
+     - The core is drawn, and every macro bench simulates its extraction. Part of the width now
+       comes from a 165 ohm rppd resistor, which the MOS corners do not scale, so the width spreads
+       1.6 to 1 from ss_hot to ff_hot instead of 2 to 1. The resistor's length was chosen from the
+       width sweep on the extracted core, at the top of the ss_hot amplitude's curve.
+     - pulse bench; ``make sweeps`` (width sweep in ``doc/tau_sweep.csv``); crossings
+   * - 13
+     - The train printed only a count, so a weak second pulse at ss_hot passed.
+     - a bench passed a broken circuit
+     - The train bench prints the least amplitude and energy over its four windows.
+     - train_vpp_min, train_energy_min (train bench)
+   * - 14
+     - Width sigma was 3.9 ps on seeds 1 to 30 but 4.9 to 5.0 ps on later seeds, because A and BN
+       ran through separate chains whose mismatch added.
+     - risk to baseband sigma
+     - BN branches off A's chain after two shared stages, so their mismatch cancels in the width;
+       one stage forms A and two form BN.
+     - baseband_sigma, baseband_sigma_120 (bbmc bench)
+   * - 15
+     - After a short power cycle the power-on clear held 0.3 to 0.4 V and did not re-arm.
+     - breaks the power-on clear
+     - The timing capacitor now hangs from VDD and decays through a long sg13_hv NMOS, so a rising
+       supply lifts the timing node and a falling one drives it under ground. The clear holds to
+       the end of the supply's return after 5 us off.
+     - por_held_cycle, cycle_quiet, cycle_first (startup bench at tt, ss_cold, ff_hot)
+   * - 16
+     - The 338 pF of decoupling was never simulated against a supply feed, and its area was eleven
+       times the core's.
+     - area and supply droop
+     - Every macro bench feeds VDD through 1 ohm and 1 nH. The decoupling was swept against the
+       baseband peak and the slow-corner amplitude on the extracted core and is now 134 pF
+       (16 capacitors of 75 um), beside the driver in the filter cell.
+     - bb_peak, pulse_vpp; ``make sweeps`` (``doc/decap_sweep.csv``)
+   * - 17
+     - The drain rows ran at ff_hot only, but the drain rings higher at ff and -20 C.
+     - risk to reliability rows
+     - Both drain rows hold at every corner, and the crossing at ff, -20 C and 1.32 V runs them.
+     - drain_max, drain_gate_max; crossings
+
 Changes to the architecture during the first cut
 -------------------------------------------------
 

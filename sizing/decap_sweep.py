@@ -8,7 +8,7 @@ import common  # noqa: E402
 import variants  # noqa: E402
 
 GENERATOR = "sizing/decap_sweep.py"
-COUNTS = (0, 4, 8, 16, 20, 24, 32, 40, 48)
+COUNTS = (0, 4, 8, 12, 16, 20, 24, 32)
 CORNERS = ("ss_hot", "ss_cold", "tt", "ff_hot")
 FIGURES = ("bb_peak_rel", "vpp", "ep_pj", "wake_ns")
 DECAP = re.compile(r"^XCD(\d+) VDD VSS cap_cmim w=(\S+)u l=(\S+)u")
@@ -53,7 +53,7 @@ def main():
     rows = [row for result in results for row in result]
     path = common.ROOT / "doc" / "decap_sweep.csv"
     common.write_csv(path, GENERATOR, ["capacitors", "corner", *FIGURES, "failure"], rows,
-                     note="8.4 pF each; schematic with estimated wire loads, 1 ohm and 1 nH supply feed")
+                     note="8.4 pF each; extracted core, schematic filter, 1 ohm and 1 nH supply feed")
     print(path.read_text())
 
 

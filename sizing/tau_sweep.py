@@ -7,8 +7,8 @@ import common  # noqa: E402
 import variants  # noqa: E402
 
 GENERATOR = "sizing/tau_sweep.py"
-LENGTHS_UM = (0.5, 0.65, 0.8, 1.0, 1.2)
-CORNERS = ("ss_hot", "tt", "ff_hot")
+LENGTHS_UM = (0.8, 1.0, 1.1, 1.2, 1.4)
+CORNERS = ("ss_hot", "ss_cold", "tt", "ff_hot")
 FIGURES = ("bb_ps", "bb_peak_rel", "vpp", "ep_pj", "f_lo_ghz", "f_hi_ghz")
 
 
@@ -30,7 +30,7 @@ def main():
     rows = [row for result in results for row in result]
     path = Path(common.ROOT / "doc" / "tau_sweep.csv")
     common.write_csv(path, GENERATOR, ["rtau_l_um", "corner", *FIGURES], rows,
-                     note="schematic with estimated wire loads")
+                     note="extracted core, schematic filter")
     print(path.read_text())
 
 

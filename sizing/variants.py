@@ -5,7 +5,8 @@ from pathlib import Path
 
 import common
 
-COPIED = ("cells", "benches", "signoff", "gonatra")
+COPIED = ("cells", "benches", "signoff", "gonatra", "layout")
+LAYOUT = ("build/venv/bin/python", "layout/gon_core.py", "build/gds/gon_core.gds")
 CONFIG = "signoff/gonatra.toml"
 
 
@@ -20,6 +21,13 @@ def project_copy(name, edits):
     for path, edit in edits.items():
         target = folder / path
         target.write_text(edit(target.read_text()))
+
+    # the drawn core follows the copy's netlists; kit devices come from the project's cache
+    (folder / "build" / "gds").mkdir(parents=True)
+    (folder / "build" / "gds" / "devices").symlink_to(common.ROOT / "build" / "gds" / "devices")
+    drawn = subprocess.run([str(common.ROOT / LAYOUT[0]), *LAYOUT[1:]], cwd=folder, capture_output=True, text=True)
+    if drawn.returncode != 0:
+        raise common.RunError(f"{name}: the layout script failed: {drawn.stderr.strip()[-300:]}")
     return folder
 
 

@@ -46,6 +46,58 @@ only about 46 uA/um with its gate at 1.2 V. The driver is now an sg13_lv switch 
 cascode whose gate is on VDD, so neither device sees more than 1.71 V drain to source or 1.34 V
 drain to gate at ff_hot.
 
+## Baseband peak short of VDD once the width was narrowed
+
+Branching BN off A's chain and narrowing the width to about 90 ps at tt, to bring ss_hot near
+130 ps, left BB at 0.94 VDD at ff_hot, where the width fell to 70 ps. A width made of lv delays
+spreads about 2 to 1 from ss_hot to ff_hot, and BB's own edges set the least width that reaches
+VDD. Three changes closed it: the NOR's pull-up that BN drives now sits on VDD, so the shared node
+is precharged and A's fall only lifts BB; the pull-ups grew from 400 um to 560 um; and a 140 ohm
+rppd resistor ahead of BN's first stage adds a part of the width that the MOS corners do not
+scale, which cut the spread to about 1.5 to 1.
+
+## Power-on clear did not re-arm after a short power cycle
+
+The timing node charged from VDD through an sg13_hv PMOS had no discharge path once VDD fell, so
+it still held 0.3 to 0.4 V after 5 us off and the clear never fired on the return. The timing
+capacitor now hangs from VDD and decays to ground through a long sg13_hv NMOS: a rising supply
+lifts the node and a falling one drives it under ground, so every ramp fires the clear.
+
+## Supply left ringing without decoupling
+
+With no decoupling behind the 1 nH bond wire, the supply rang through the pulse's ring-down and the
+pulse measurement refused the record at the slow corners (OUT still at 5% of its peak at the end).
+The decoupling sweep keeps such points as failed rows.
+
+## Slow power-up ramp stopped the simulator
+
+The 1 ms ramp of the startup bench stopped at 0.5 ms with 'timestep too small' on the bond-wire
+node once the wire's 1 nH was added, with a 500 ns step cap. The slow ramp now runs with a 100 ns
+cap.
+
+## Drawn edge-combiner loads three to six times the estimates
+
+The first extraction of the drawn edge combiner gave 97 fF on A, 111 fF on BN, 164 fF on the
+pull-ups' shared node and 137 fF on BB, against 25 to 30 fF estimated; the shared node's strips
+run beside VDD and BB over the whole 1.1 mm of pull-up width. With those loads BB peaked at
+0.96 VDD at ss_hot. Pull-ups of 700 um did not help, since their own wiring and gate load grew with
+them. Doubling the shared front (so A falls faster) and lengthening the width resistor brought BB to
+0.97 VDD at ss_hot on the schematic with those loads. On the whole extracted core the width came
+out shorter than that estimate, and the resistor was set again from the width sweep on the
+extraction.
+
+## Operating point lost at ss_cold on the extracted core
+
+On the extracted core the DC operating point failed at ss_cold (gmin and source stepping), and
+ngspice fell back to a transient one, which the benches refuse. The idle balance of the gated rails
+rests on femtoampere leakage at -20 C, and two things tipped the solve: the 45 hv switch fingers,
+each extracted as its own device, and a floating node that the extraction makes of the width
+resistor's body (tied to ground through 1e15 ohm). With the node tied to VSS the solve converged,
+but only by chance of the matrix. The switches now have 20 um and 15 um fingers (12 in all), and two
+long sg13_hv keepers (0.3 um by 10 um) hold each gated rail near its own supply in idle, which
+gives the rails a DC level of their own; standby power moved from 0.085 to 0.087 uW at tt and from
+5.63 to 5.75 uW at ff_hot on the schematic.
+
 ## Netlist and deck slips
 
 - A comment after a device on the same line started with `*`, which ngspice does not take as a
