@@ -5,7 +5,7 @@ of a low-rate localisation and RFID tag chip. Each rising edge of CK makes one s
 of more than 0.7 Vpp into a 0.2 pF pad and a 50 ohm antenna, and between pulses the macro draws well
 under a microwatt at typical.
 
-The pulse is made by filter excitation. A baseband pulse of about 95 ps turns on a cascoded class-C
+The pulse is made by filter excitation. A baseband pulse of about 105 ps turns on a cascoded class-C
 sg13_lv NMOS, whose drain current excites a passive third-order Bessel-Thomson band-pass filter. The
 logic that makes the baseband pulse runs on rails gated by sg13_hv headers and footers. Each gated
 stage takes the gated rail only on the side that its idle state does not use (zigzag gating), so
@@ -32,31 +32,58 @@ The first CK edge may come 2 us after VDD has reached 95% of its value.
 
 ## Results
 
-Figures from `signoff run signoff/gonatra.toml` on 2026-12-21 (verdict SIGNOFF OPEN, the open items
-being those of `signoff/pending`). Every figure comes from the schematic netlists of the blocks, with
-estimated wire loads; nothing here is from the model or an extracted layout yet.
+Figures from `make signoff` in the work tree on 2026-12-22, on the commit that added the drawn
+core (gon_core: SIGNOFF PASS; gonatra: SIGNOFF OPEN, the open items being those of
+`signoff/pending`). The macro's benches simulate the drawn core's C-only extraction; the filter, its
+capacitors, the inductors and the decoupling are schematic with their estimated wire loads. No
+figure here comes from the model, which is not built yet. ss_hot_bcs is ss at 85 C and 1.08 V with
+bcs passives, run as a fifth corner.
 
-| Figure | tt | ss_hot | ss_cold | ff_hot | Specification |
-|---|---|---|---|---|---|
-| Pulses for four CK edges | 4 | 4 | 4 | 4 | 4 |
-| Amplitude (Vpp) | 1.65 | 0.86 | 1.00 | 2.00 | at least 0.7 |
-| Pulse energy E_P (pJ) | 1.55 | 0.51 | 0.60 | 2.23 | at least 0.3 |
-| -10 dB band (GHz) | 3.76 to 8.70 | 3.42 to 7.61 | 3.55 to 8.21 | 3.95 to 9.06 | inside 3.1 to 10.6 |
-| -10 dB bandwidth (GHz) | 4.93 | 4.19 | 4.66 | 5.11 | at least 2 |
-| Wake-up, CK to OUT peak (ns) | 1.00 | 1.46 | 1.43 | 0.78 | at most 2 |
-| Baseband width sigma, 30 samples (ps) | 3.9 | | | | at most 5 at tt |
-| Standby power P0Hz (uW) | 0.065 | | | 3.88 | at most 5 at tt; stretch 20 at ff_hot |
-| Dynamic energy E_AC (pJ) | 14.9 | | | | at most 30 at tt |
-| Efficiency at 1 Mpulse/s (%) | not built | | | | stretch, at least 1.5 from the model |
-| Model E_P against transistors (%) | not built | | | | at most 20 |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ss_hot_bcs | Specification |
+|---|---|---|---|---|---|---|
+| Pulses for four CK edges | 4 | 4 | 4 | 4 | 4 | 4 |
+| Amplitude (Vpp) | 1.53 | 0.84 | 0.92 | 1.88 | 0.84 | at least 0.7 |
+| Least amplitude of the train's four pulses (Vpp) | 1.52 | 0.82 | 0.90 | 1.87 | 0.83 | at least 0.7 |
+| Pulse energy E_P (pJ) | 1.42 | 0.46 | 0.54 | 2.05 | 0.43 | at least 0.3 |
+| -10 dB band (GHz) | 3.76 to 8.42 | 3.51 to 7.79 | 3.53 to 7.84 | 3.98 to 8.85 | 3.90 to 8.46 | inside 3.1 to 10.6 |
+| -10 dB bandwidth (GHz) | 4.66 | 4.29 | 4.31 | 4.86 | 4.57 | at least 2 |
+| Wake-up, CK to OUT peak (ns) | 0.86 | 1.27 | 1.26 | 0.67 | 1.25 | at most 2 |
+| Baseband width sigma, 30 samples (ps) | 0.60 | | | | | at most 5 at tt |
+| Baseband width sigma, 120 samples (ps) | 0.68 | | | | | own row, at most 5 |
+| Standby power P0Hz (uW) | 0.085 | | | 5.73 | | at most 5 at tt; stretch 20 at ff_hot |
+| Dynamic energy E_AC (pJ) | 17.2 | | | | | at most 30 at tt |
+| BB peak (share of VDD) | 0.996 | 0.988 | 1.009 | 0.985 | 0.973 | own row, at least 0.97 |
+| Driver Vds, Vdg, highest (V) | 1.46, 1.13 | 1.07, 1.02 | 1.17, 1.04 | 1.62, 1.26 | 1.10, 1.02 | own rows, at most 2.0 and 1.65 |
+| Efficiency at 1 Mpulse/s (%) | not built | | | | | stretch, at least 1.5 from the model |
+| Model E_P against transistors (%) | not built | | | | | at most 20 |
 
-The pulse and its spectrum at tt, from the same run (`make pulse` redraws it):
+The baseband sigma on the extracted core is lower than the 1.9 ps of the schematic, because the
+extraction gives every finger its own device and so its own mismatch draw. The core's own
+configuration, `signoff/gon_core.toml`, passes the kit's DRC, an LVS match and core_function (four
+BB pulses for four CK edges at its four corners, on the extraction).
+
+The pulse and its spectrum at tt (`make pulse` redraws it):
 
 ![Pulse and spectrum at tt](doc/pulse_tt.png)
 
-The design's own rows (BB peak at least 0.97 VDD, driver device voltages at ff_hot, CKD's margin
-over the gated rails, EN after a hold, and the power-up sequence) are in `signoff/gonatra.toml`.
-Every part not built yet, and every row not met, is listed in `signoff/pending`.
+The drawn core (`make layout`; the picture is drawn by `layout/gon_core.py --png`):
+
+![gon_core layout](doc/gon_core_layout.png)
+
+| Part | Area | Source |
+|---|---|---|
+| Drawn core, gon_core (86.2 um by 72.5 um) | 6249 um2 | gon_core.area_um2 of the same run |
+| Filter capacitors (four cap_cmim) | 2292 um2 | drawn sizes in cells/gon_bpf.spice |
+| VDD decoupling beside the driver (20 cap_cmim of 75 um, 168 pF) | 0.113 mm2 | drawn sizes in cells/gon_bpf.spice |
+| Inductors (two 0.5 nH, 0.94 nH, 1.09 nH) | about 0.08 mm2 | estimate for planar spirals of 120 to 160 um, not drawn |
+
+The design's own rows (BB peak, driver device voltages, CKD's margin over the gated rails, EN after
+a hold, the train's least pulse, width sigma over 120 samples, and power-up with a power cycle) are
+in `signoff/gonatra.toml`. Every part not built yet, and every row not met, is listed in
+`signoff/pending`. `make crossings` runs the pulse, standby and startup benches once at five
+crossings outside CI and writes `doc/crossings.md`; `make sweeps` redoes the width and decoupling
+sweeps in `doc/tau_sweep.csv` and `doc/decap_sweep.csv`. The decoupling is 20 capacitors because at
+16 the BB peak at ss_hot_bcs was 0.970 VDD (one run of the sweep's copy).
 
 ## Setting up
 
@@ -71,7 +98,15 @@ Simulate the macro at typical and plot its pulse and spectrum into `doc/pulse_tt
 
     make pulse
 
-Run the tests, which are the measurement code's unit tests and then the whole sign-off:
+Draw the core into `build/gds/gon_core.gds`. The script runs in `build/venv`, a virtual environment
+of the kit's Python (`PYTHON_EXE`, which has KLayout's module for the kit's PCells) with gdstk 1.0.2
+from PyPI, which `make layout` installs on first use:
+
+    make layout
+
+Run the tests, which are the measurement code's unit tests, the layout, and then both sign-off
+configurations whole (`signoff/gon_core.toml` for the drawn core, `signoff/gonatra.toml` for the
+macro); it takes about 21 minutes on 8 cores:
 
     make test
 
@@ -81,7 +116,8 @@ Run the tests, which are the measurement code's unit tests and then the whole si
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block; gon_core is the core to be drawn, gon_top the macro |
+| cells | one SPICE subcircuit a block; gon_core is the drawn core, gon_top the macro |
+| layout | the gdstk script that draws gon_core from the kit's PCells |
 | benches | ngspice decks of the sign-off benches |
 | gonatra | measurement code (pulse FFT, band edges, energy, delay, pulse counting) and plots |
 | sizing | gm/ID, current density, inverter delay and filter scripts with their generated tables |
