@@ -133,7 +133,7 @@ seeds, a power cycle and six crossings.
        width, and a few fF more on the slow BN front stages took the amplitude under 0.7 Vpp.
      - breaks amplitude and energy once drawn
      - The core is drawn, and every macro bench simulates its extraction. Part of the width now
-       comes from a 165 ohm rppd resistor, which the MOS corners do not scale, so the width spreads
+       comes from a 180 ohm rppd resistor, which the MOS corners do not scale, so the width spreads
        1.6 to 1 from ss_hot to ff_hot instead of 2 to 1. The resistor's length was chosen from the
        width sweep on the extracted core, at the top of the ss_hot amplitude's curve.
      - pulse bench; ``make sweeps`` (width sweep in ``doc/tau_sweep.csv``); crossings
@@ -161,8 +161,9 @@ seeds, a power cycle and six crossings.
        times the core's.
      - area and supply droop
      - Every macro bench feeds VDD through 1 ohm and 1 nH. The decoupling was swept against the
-       baseband peak and the slow-corner amplitude on the extracted core and is now 134 pF
-       (16 capacitors of 75 um), beside the driver in the filter cell.
+       baseband peak and the slow-corner amplitude on the extracted core and is now 168 pF
+       (20 capacitors of 75 um), beside the driver in the filter cell; 16 held the four corners but
+       left the peak at 0.970 VDD at ss_hot_bcs.
      - bb_peak, pulse_vpp; ``make sweeps`` (``doc/decap_sweep.csv``)
    * - 17
      - The drain rows ran at ff_hot only, but the drain rings higher at ff and -20 C.

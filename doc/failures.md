@@ -53,7 +53,7 @@ Branching BN off A's chain and narrowing the width to about 90 ps at tt, to brin
 spreads about 2 to 1 from ss_hot to ff_hot, and BB's own edges set the least width that reaches
 VDD. Three changes closed it: the NOR's pull-up that BN drives now sits on VDD, so the shared node
 is precharged and A's fall only lifts BB; the pull-ups grew from 400 um to 560 um; and a 140 ohm
-rppd resistor ahead of BN's first stage adds a part of the width that the MOS corners do not
+rppd resistor (180 ohm once set on the extracted core) ahead of BN's first stage adds a part of the width that the MOS corners do not
 scale, which cut the spread to about 1.5 to 1.
 
 ## Power-on clear did not re-arm after a short power cycle
@@ -97,6 +97,14 @@ but only by chance of the matrix. The switches now have 20 um and 15 um fingers 
 long sg13_hv keepers (0.3 um by 10 um) hold each gated rail near its own supply in idle, which
 gives the rails a DC level of their own; standby power moved from 0.085 to 0.087 uW at tt and from
 5.63 to 5.75 uW at ff_hot on the schematic.
+
+## Baseband peak short at ss with bcs passives
+
+The first crossings run on the extracted core, with a 165 ohm width resistor and 134 pF of
+decoupling, gave BB a peak of 0.963 VDD at ss, 85 C and 1.08 V with bcs passives, where the lower
+resistance and capacitance shorten the width. The resistor is now 180 ohm (1.1 um), still on the
+flat top of the ss_hot amplitude's curve, and the decoupling 168 pF, which gives 0.973 VDD there.
+That crossing is now a fifth sign-off corner, ss_hot_bcs, so every row holds it.
 
 ## Netlist and deck slips
 
