@@ -1,10 +1,7 @@
-import pathlib
-
 import gdstk
 
 import kit
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 KINDS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmosHV"}
 RAILS = {"pmos": "VDD", "nmos": "VSS"}
@@ -22,18 +19,10 @@ SIDE = 0.25
 
 
 def nets(block):
-    found, inside = {}, False
-    for line in (ROOT / "cells" / f"{block}.spice").read_text().splitlines():
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == block
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and "cparasitic" not in words:
-            plain = [word for word in words[1:] if "=" not in word]
-            found[words[0].upper()] = (plain[:-1], plain[-1])
+    found = {}
+    for name, words in kit.instances(block).items():
+        plain = [word for word in words if "=" not in word]
+        found[name] = (plain[:-1], plain[-1])
     return found
 
 

@@ -8,7 +8,6 @@ import gdstk
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 MOST_FINGERS = 40
 STRIP = 0.21
 BAR = 0.46
@@ -23,20 +22,12 @@ LANE_PITCH = 2.5
 
 def sizes(block):
     scale = {"u": 1.0, "n": 1e-3}
-    found, inside = {}, False
-    for line in (ROOT / "cells" / f"{block}.spice").read_text().splitlines():
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == block
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and "cparasitic" not in words:
-            values = dict(word.lower().split("=") for word in words if "=" in word)
-            size = {key: float(values[key][:-1]) * scale[values[key][-1]] for key in ("w", "l") if key in values}
-            size["ng"] = int(values.get("ng", 1))
-            found[words[0].upper()] = size
+    found = {}
+    for name, words in kit.instances(block).items():
+        values = dict(word.lower().split("=") for word in words if "=" in word)
+        size = {key: float(values[key][:-1]) * scale[values[key][-1]] for key in ("w", "l") if key in values}
+        size["ng"] = int(values.get("ng", 1))
+        found[name] = size
     return found
 
 

@@ -9,8 +9,25 @@ import gdstk
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 TECH = KIT / "libs.tech/klayout"
-CACHE = pathlib.Path(__file__).resolve().parent.parent / "build/gds/devices"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CACHE = ROOT / "build/gds/devices"
 GRID = 0.005
+
+
+def instances(block):
+    # device lines of the block's netlist by instance name; estimated wire loads are not drawn
+    found, inside = {}, False
+    for line in (ROOT / "cells" / f"{block}.spice").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == block
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and "cparasitic" not in words:
+            found[words[0].upper()] = words[1:]
+    return found
 
 
 def _layer_map():
