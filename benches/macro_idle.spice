@@ -1,5 +1,7 @@
 * macro, supply feed and antenna
 .include $ROOT/cells/gon_core.spice
+.include $ROOT/cells/gon_ind.spice
+.include $ROOT/cells/gon_bpf.spice
 VSUP sup 0 {vdd}
 RSUP sup bond 1
 LSUP bond vdd 1n

@@ -2,7 +2,6 @@ import gdstk
 
 import kit
 
-
 KINDS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmosHV"}
 RAILS = {"pmos": "VDD", "nmos": "VSS"}
 # gate to gate beyond the half lengths: across one shared strip, or with the actives 0.21 apart
