@@ -8,6 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+import common  # noqa: E402
+import variants  # noqa: E402
+
 FOLDER = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings.md"
 BENCHES = ("pulse", "standby", "startup")
@@ -59,11 +63,11 @@ def run(crossing, bench):
                           cwd=ROOT, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (FOLDER / f"{name}.{bench}.log").write_text(log)
-    figures = re.search(rf"^{bench} {name}: (.*)$", log, re.MULTILINE)
+    try:
+        values = variants.figures(log, bench, name)
+    except common.RunError as error:
+        return {"failure": f"{error}, exit {done.returncode}"[:200]}
     verdict = re.search(r"^Not a sign-off\. (.*)$", log, re.MULTILINE)
-    if not figures or "=" not in figures.group(1):
-        return {"failure": (figures.group(1) if figures else f"no figures, exit {done.returncode}")[:200]}
-    values = dict(pair.split("=") for pair in figures.group(1).split(", "))
     rows = re.findall(r"^row (\w+), (met|missed)[^:]*: (.*) at " + re.escape(name) + "$", log, re.MULTILINE)
     if not verdict:
         netlist = "unknown"
@@ -97,7 +101,8 @@ def main():
                 lines.append(f"| {crossing[0]} | failed: {result['failure']} |" + " |" * len(SHOWN[bench]))
                 misses.append(f"{crossing[0]} {bench}: run failed")
                 continue
-            shown = [result["values"].get(name, "not printed") for name in SHOWN[bench]]
+            shown = [f"{result['values'][name]:g}" if name in result["values"] else "not printed"
+                     for name in SHOWN[bench]]
             lines.append(f"| {crossing[0]} | {result['netlist']} | " + " | ".join(shown) + " |")
             for row, verdict, value in result["rows"]:
                 if verdict == "missed":

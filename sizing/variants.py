@@ -31,22 +31,25 @@ def project_copy(name, edits):
     return folder
 
 
+def figures(log, bench, corner):
+    # a missed row also exits 1, so the figures line is what shows that the run went through
+    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", log, re.MULTILINE)
+    if not match:
+        raise common.RunError(f"{bench} at {corner} printed no figures")
+    if "=" not in match.group(1):
+        raise common.RunError(f"{bench} at {corner}: {match.group(1)}")
+    return {name: float(value) for name, value in (pair.split("=") for pair in match.group(1).split(", "))}
+
+
 def simulate(folder, bench, corner):
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{bench}.{corner}.log").write_text(log)
-    # a missed row also exits 1, so the figures line is what shows that the run went through
-    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", log, re.MULTILINE)
-    if not match:
-        raise common.RunError(f"{folder.name}: {bench} at {corner} printed no figures (exit {result.returncode})")
-    if "=" not in match.group(1):
-        raise common.RunError(f"{folder.name}: {bench} at {corner}: {match.group(1)}")
-    figures = {}
-    for pair in match.group(1).split(", "):
-        name, value = pair.split("=")
-        figures[name] = float(value)
-    return figures
+    try:
+        return figures(log, bench, corner)
+    except common.RunError as error:
+        raise common.RunError(f"{folder.name}: {error} (exit {result.returncode})") from None
 
 
 def replace_one(pattern, replacement):
