@@ -2,9 +2,9 @@
 
 * power-on clear, porn follows a rising vdd and then decays, a falling vdd pulls it under 0
 XCRC VDD porn cap_cmim w=20u l=20u                          ; 0.6 pF timing capacitor
-XMRC porn VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1         ; decay, por ends about 0.3 us after a 1 us ramp at tt
-XMRIP porb porn VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1       ; long l keeps the slow-edge crowbar small
-XMRIN porb porn VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1       ; long l, as its pmos
+XMRC porn VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1         ; decay, por ends about 0.7 us after a 1 us ramp at tt, 1.5 us at ss_cold
+XMRIP porb porn VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1       ; weak, with a low threshold a part-charged porn still fires the clear
+XMRIN porb porn VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1       ; strong against the pmos, long l keeps the slow-edge crowbar small
 XMR2P POR porb VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1      ; as the first inverter
 XMR2N POR porb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1      ; as the first inverter
 

@@ -11,7 +11,7 @@ XMF1 VSSV EN VSS VSS sg13_hv_nmos w=30u l=0.45u ng=2        ; 60 um in all, abou
 XMF2 VSSV EN VSS VSS sg13_hv_nmos w=30u l=0.45u ng=2        ; as xmf1
 
 * keepers, bound the idle drift of the gated rails to their own weak leakage
-XMK1 VDDV VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1       ; tens of pA, holds vddv where the gated stages leak less
+XMK1 VDDV VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1       ; weak, sets vddv near vdd in idle where the gated stages leak femtoamperes
 XMK2 VSSV VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1       ; as xmk1 for vssv
 
 * rail decoupling
