@@ -1,0 +1,291 @@
+`timescale 1ns/1ps
+
+module gon_mod_tb #(
+  parameter int SLOT_CLOCKS = 2
+);
+
+  localparam int SYMBOL_CLOCKS = 2 * SLOT_CLOCKS;
+  localparam real CLOCK_NS = 5.0;
+  localparam real WAKE_MIN_NS = 0.7;
+  localparam real WAKE_MAX_NS = 1.3;
+  localparam int RANDOM_BITS = 4000;
+  localparam int CLOSEST_PAIRS = 64;
+  localparam int WATCHDOG_CLOCKS = 100000;
+  localparam int NEVER = -1000;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic mode = 1'b0;
+  logic bit_in = 1'b0;
+  logic bit_valid = 1'b0;
+  logic band_in = 1'b0;
+  logic bit_ready;
+  logic ck_pulse;
+  logic band_sel;
+  logic pulse;
+  int   macro_pulses;
+  int   macro_errors;
+
+  gon_mod #(.SLOT_CLOCKS(SLOT_CLOCKS)) dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .mode(mode),
+    .bit_in(bit_in),
+    .bit_valid(bit_valid),
+    .band_in(band_in),
+    .bit_ready(bit_ready),
+    .ck_pulse(ck_pulse),
+    .band_sel(band_sel)
+  );
+
+  gon_macro macro (
+    .ck(ck_pulse),
+    .pulse(pulse),
+    .pulse_count(macro_pulses),
+    .error_count(macro_errors)
+  );
+
+  always #(CLOCK_NS / 2) clk = !clk;
+
+  // xorshift32 with a fixed seed
+  logic [31:0] random_state = 32'h1d2c_3b4a;
+
+  function automatic int below(input int limit);
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 17;
+    random_state ^= random_state << 5;
+    return int'(random_state % limit);
+  endfunction
+
+  // scoreboard state
+  int      failures = 0;
+  int      edge_index = 0;
+  realtime edge_time = 0.0;
+  int      last_accept = NEVER;
+  int      last_slot = NEVER;
+  int      expected[$];
+  bit      expect_high = 1'b0;
+  logic    band_expected = 1'b0;
+  logic    frame_band = 1'b0;
+  logic    last_mode = 1'bx;
+
+  int ook_symbols = 0;
+  int ook_ones = 0;
+  int ppm_symbols = 0;
+  int ppm_ones = 0;
+  int mode_changes = 0;
+  int frames = 0;
+  int closest = 0;
+  int gaps = 0;
+  int resets_in_symbol = 0;
+  int pulses_seen = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= 20)
+      $display("mismatch at clk edge %0d (%0.3f ns): %s", edge_index, $realtime, what);
+  endtask
+
+  function automatic bit pulse_due(input int at);
+    foreach (expected[i])
+      if (expected[i] == at)
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  always @(posedge clk) begin : scoreboard
+    bit   ready_model;
+    bit   busy_model;
+    bit   accept;
+    int   slot;
+
+    edge_index++;
+    edge_time = $realtime;
+
+    // levels held over the clock that ends here
+    if (ck_pulse !== expect_high)
+      fail($sformatf("ck_pulse %b, expected %b", ck_pulse, expect_high));
+    if (band_sel !== band_expected)
+      fail($sformatf("band_sel %b, expected %b", band_sel, band_expected));
+    while (expected.size() > 0 && expected[0] < edge_index) begin
+      fail($sformatf("no pulse for clk edge %0d", expected[0]));
+      void'(expected.pop_front());
+    end
+
+    ready_model = edge_index - last_accept >= SYMBOL_CLOCKS;
+    busy_model = edge_index - last_accept <= SYMBOL_CLOCKS;
+    if (bit_ready !== ready_model)
+      fail($sformatf("bit_ready %b, expected %b", bit_ready, ready_model));
+    if (busy_model && band_sel !== frame_band)
+      fail($sformatf("band_sel moved to %b inside a frame", band_sel));
+
+    if (!rst_n) begin
+      band_expected = 1'b0;
+      expect_high = 1'b0;
+    end else begin
+      accept = bit_valid && ready_model;
+      if (accept) begin
+        if (!busy_model) begin
+          frame_band = band_sel;
+          frames++;
+        end
+        if (last_mode !== 1'bx && mode !== last_mode)
+          mode_changes++;
+        last_mode = mode;
+        if (mode) begin
+          ppm_symbols++;
+          ppm_ones += bit_in;
+        end else begin
+          ook_symbols++;
+          ook_ones += bit_in;
+        end
+        last_accept = edge_index;
+        if (mode || bit_in) begin
+          slot = mode && bit_in ? edge_index + SLOT_CLOCKS : edge_index;
+          if (slot - last_slot == SLOT_CLOCKS)
+            closest++;
+          last_slot = slot;
+          expected.push_back(slot);
+        end
+      end
+      if (!busy_model && !bit_valid)
+        band_expected = band_in;
+      expect_high = pulse_due(edge_index);
+    end
+
+    if (edge_index > WATCHDOG_CLOCKS)
+      $fatal(1, "gon_mod_tb: stimulus still running after %0d clocks", WATCHDOG_CLOCKS);
+  end
+
+  // a reset cancels the slots still to come, but a pulse that has started is kept
+  always @(negedge rst_n) begin : reset_scoreboard
+    int kept[$];
+    foreach (expected[i])
+      if (expected[i] <= edge_index)
+        kept.push_back(expected[i]);
+    expected = kept;
+    last_accept = NEVER;
+    last_slot = NEVER;
+    expect_high = 1'b0;
+    band_expected = 1'b0;
+    frame_band = 1'b0;
+  end
+
+  always @(posedge pulse) begin : pulse_monitor
+    realtime delay;
+
+    pulses_seen++;
+    delay = $realtime - edge_time;
+    if (delay < WAKE_MIN_NS || delay > WAKE_MAX_NS)
+      fail($sformatf("macro pulse %0.3f ns after clk", delay));
+    else if (expected.size() > 0 && expected[0] == edge_index)
+      void'(expected.pop_front());
+    else
+      fail("macro pulse in no expected slot");
+  end
+
+  // stimulus, driven on falling edges
+  task automatic send(input logic ppm, input logic data);
+    int waited;
+
+    @(negedge clk);
+    mode = ppm;
+    bit_in = data;
+    bit_valid = 1'b1;
+    if (below(8) == 0)
+      band_in = 1'(below(2));
+    waited = 0;
+    do begin
+      @(posedge clk);
+      waited++;
+    end while (bit_ready !== 1'b1 && waited <= SYMBOL_CLOCKS);
+    if (bit_ready !== 1'b1)
+      fail("bit held valid for a whole symbol and not taken");
+  endtask
+
+  // mode and data are unknown while bit_valid is low, and must not matter
+  task automatic pause(input int clocks);
+    repeat (clocks) begin
+      @(negedge clk);
+      bit_valid = 1'b0;
+      mode = 1'bx;
+      bit_in = 1'bx;
+      if (below(4) == 0)
+        band_in = !band_in;
+    end
+  endtask
+
+  task automatic reset_inside_symbol(input int phase, input int hold);
+    @(negedge clk);
+    bit_valid = 1'b0;
+    repeat (phase) @(negedge clk);
+    rst_n = 1'b0;
+    resets_in_symbol++;
+    repeat (hold) @(negedge clk);
+    rst_n = 1'b1;
+  endtask
+
+  initial begin : stimulus
+    logic ppm;
+
+    #1 rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    pause(2);
+
+    // random bits in both modes, with gaps, new frames and resets inside symbols
+    ppm = 1'b0;
+    for (int count = 0; count < RANDOM_BITS; count++) begin
+      if (below(4) == 0)
+        ppm = !ppm;
+      send(ppm, 1'(below(2)));
+      case (below(64))
+        0, 1, 2, 3, 4, 5: begin
+          pause(1 + below(3));
+          gaps++;
+        end
+        6, 7: pause(3 + below(4));
+        8: reset_inside_symbol(below(SYMBOL_CLOCKS), 2 + below(3));
+        default: ;
+      endcase
+    end
+
+    // the closest pulses: a late slot, then an early one
+    pause(4);
+    for (int count = 0; count < CLOSEST_PAIRS; count++) begin
+      send(1'b1, 1'b1);
+      if (count % 2 == 0)
+        send(1'b1, 1'b0);
+      else
+        send(1'b0, 1'b1);
+    end
+
+    // a reset in every phase of a ppm one, each followed by a new frame
+    for (int phase = 0; phase < SYMBOL_CLOCKS; phase++) begin
+      send(1'b0, 1'b1);
+      send(1'b1, 1'b1);
+      reset_inside_symbol(phase, 2);
+      send(1'b1, 1'b0);
+      send(1'b0, 1'b1);
+    end
+
+    pause(2 * SYMBOL_CLOCKS);
+    band_in = !band_sel;
+    pause(4);
+
+    if (expected.size() != 0)
+      fail($sformatf("%0d pulses still expected at the end", expected.size()));
+    if (pulses_seen != macro_pulses)
+      fail($sformatf("%0d pulses seen, the macro counted %0d", pulses_seen, macro_pulses));
+
+    $display("ook symbols sent: %0d (%0d ones)", ook_symbols, ook_ones);
+    $display("ppm symbols sent: %0d (%0d ones)", ppm_symbols, ppm_ones);
+    $display("frames: %0d, mode changes: %0d, gaps: %0d, resets inside a symbol: %0d",
+             frames, mode_changes, gaps, resets_in_symbol);
+    $display("pulses: %0d, of which %0d at the least spacing of %0d clocks", pulses_seen, closest, SLOT_CLOCKS);
+    $display("macro timing errors: %0d", macro_errors);
+    $display("failures = %0d", failures + macro_errors);
+    $finish;
+  end
+
+endmodule
