@@ -6,7 +6,9 @@ VSUP sup 0 {vdd}
 RSUP sup bond 1
 LSUP bond vdd 1n
 RCK cksrc ck 100
-XCORE ck d bb vdd 0 gon_core
+XCORE ck dpin bb vdd 0 gon_core
+* ammeter of the driver's drain current, for the model
+VDRAIN d dpin 0
 XBPF d out vdd 0 gon_bpf
 CPAD out 0 0.2p
 RANT out 0 50

@@ -47,6 +47,6 @@ echo "rail_margin_ps = $&rail_margin_ps"
 
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.dat v(ck) v(out)
+wrdata pulse.dat v(ck) v(out) i(vdrain) v(bb) v(xcore.en) v(xcore.vddv) v(xcore.vssv) v(xcore.ckd)
 .endc
 .end

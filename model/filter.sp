@@ -1,0 +1,22 @@
+Gonatra filter transimpedance from the drain to the antenna
+.include $ROOT/cells/gon_ind.spice
+.include $ROOT/cells/gon_bpf.spice
+VSUP sup 0 {vdd}
+RSUP sup bond 1
+LSUP bond vdd 1n
+XBPF d out vdd 0 gon_bpf
+CPAD out 0 0.2p
+RANT out 0 50
+
+* unit current into the drain node: v(out) is z21 in ohms
+IDRAIN 0 d DC 0 AC 1
+
+.control
+set num_threads=1
+op
+ac lin 2000 10meg 20g
+set wr_singlescale
+set wr_vecnames
+wrdata filter.dat v(out)
+.endc
+.end

@@ -1,0 +1,149 @@
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from gonatra.measure import band_edges
+
+LOAD_OHMS = 50.0
+MEGAHERTZ = 1e6
+
+# fcc indoor uwb mask (47 CFR 15.517), average eirp in dBm per MHz, from each lower edge up
+FCC_INDOOR = ((0.0, -41.3), (0.96e9, -75.3), (1.61e9, -53.3), (1.99e9, -51.3), (3.1e9, -41.3), (10.6e9, -51.3))
+
+
+class ModelError(ValueError):
+    pass
+
+
+class Rectangle(NamedTuple):
+    tau: float
+    amplitude: float
+
+
+class Prediction(NamedTuple):
+    ep_pj: float
+    f_lo_ghz: float
+    f_hi_ghz: float
+    bw_ghz: float
+
+
+# block runs
+
+def read_ac(path):
+    # ngspice wrdata of complex vectors with wr_vecnames and wr_singlescale: a frequency column,
+    # then the real and imaginary parts of each vector under its name twice
+    text = Path(path).read_text()
+    if not text.endswith("\n"):
+        raise ModelError(f"{path} is empty or ends inside a line")
+    lines = [line for line in text.splitlines() if line.strip()]
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "frequency" or len(names) % 2 == 0:
+        raise ModelError(f"{path} does not start with a frequency column and pairs of parts")
+    pairs = names[1:]
+    if any(pairs[index] != pairs[index + 1] for index in range(0, len(pairs), 2)):
+        raise ModelError(f"{path} has a vector without both its parts")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise ModelError(f"{path} holds a line that is not a row of numbers") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise ModelError(f"{path} has rows that do not match its {len(names)} columns")
+    if not np.isfinite(data).all():
+        raise ModelError(f"{path} holds a value that is not finite")
+    freq = data[:, 0]
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ModelError(f"{path} has a frequency column that does not rise from above zero")
+    vectors = {pairs[index]: data[:, index + 1] + 1j * data[:, index + 2] for index in range(0, len(pairs), 2)}
+    return freq, vectors
+
+
+# pulse
+
+def rectangle(time, current):
+    # equal-energy rectangle: the charge and the integral of i squared are kept
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.shape != current.shape or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise ModelError("the drain current needs a time column that runs forward")
+    charge = np.trapezoid(current, time)
+    square = np.trapezoid(current**2, time)
+    if not charge > 0 or not square > 0:
+        raise ModelError("the drain current carries no charge into the driver")
+    tau = charge**2 / square
+    return Rectangle(tau=tau, amplitude=LOAD_OHMS * charge / tau)
+
+
+def spectrum(freq, pulse, z21):
+    # S(f) = B tau sinc(pi tau f) H(f)/sqrt(l), with H/sqrt(l) = Z21/50 ohm
+    return pulse.amplitude * pulse.tau * np.sinc(pulse.tau * freq) * z21 / LOAD_OHMS
+
+
+def pulse_energy(freq, density):
+    # parseval over positive frequencies, into the load
+    return 2 * np.trapezoid(np.abs(density) ** 2, freq) / LOAD_OHMS
+
+
+def predict(freq, pulse, z21):
+    if np.iscomplexobj(freq) or np.shape(freq) != np.shape(z21) or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ModelError("the filter's Z21 needs a frequency column that rises from above zero")
+    density = spectrum(freq, pulse, z21)
+    low, high = band_edges(freq, density)
+    return Prediction(pulse_energy(freq, density) * 1e12, low / 1e9, high / 1e9, (high - low) / 1e9)
+
+
+def width_spread(freq, pulse, z21, sigma):
+    # the driver's current stays, the width moves by three sigma either way
+    return tuple(predict(freq, pulse._replace(tau=pulse.tau + step * sigma), z21) for step in (-3, 3))
+
+
+# supply
+
+def supply_power(prf, p0, eac):
+    return p0 + eac * prf
+
+
+def efficiency(ep, p0, eac, prf):
+    return ep / (p0 / prf + eac)
+
+
+# streams against the mask
+
+def fcc_mask(freq):
+    edges, limits = np.array(FCC_INDOOR).T
+    return limits[np.searchsorted(edges, freq, side="right") - 1]
+
+
+def stream_power(freq, density, rate, mode):
+    # power in a 1 MHz bandwidth at each frequency, in watts, for equiprobable random bits at
+    # `rate` symbols per second: ook sends a pulse for a one, ppm one pulse a symbol, early or
+    # half a symbol late; the mean pulse gives lines at multiples of the rate, the spread around it
+    # the continuous part
+    energy = 2 * np.abs(density) ** 2 / LOAD_OHMS
+    if mode == "ook":
+        continuous, lines = 0.25 * energy, 0.25 * energy
+    elif mode == "ppm":
+        angle = np.pi * freq / (2 * rate)
+        continuous, lines = np.sin(angle) ** 2 * energy, np.cos(angle) ** 2 * energy
+    else:
+        raise ModelError(f"no stream mode {mode}")
+    return rate * continuous * MEGAHERTZ + rate**2 * lines * max(1.0, MEGAHERTZ / rate)
+
+
+def mask_margin_db(freq, density, rate, mode):
+    level = 10 * np.log10(np.maximum(stream_power(freq, density, rate, mode), 1e-300) / 1e-3)
+    return float(np.min(fcc_mask(freq) - level))
+
+
+def highest_rate(freq, density, mode, low=1e3, high=1e9, steps=60):
+    # the margin falls as the rate rises, so bisect on a log scale
+    if mask_margin_db(freq, density, low, mode) < 0:
+        raise ModelError(f"{mode} at {low:g} symbols/s already breaks the mask")
+    if mask_margin_db(freq, density, high, mode) >= 0:
+        return high
+    for _ in range(steps):
+        middle = np.sqrt(low * high)
+        if mask_margin_db(freq, density, middle, mode) >= 0:
+            low = middle
+        else:
+            high = middle
+    return low

@@ -106,6 +106,28 @@ resistance and capacitance shorten the width. The resistor is now 180 ohm (1.1 u
 flat top of the ss_hot amplitude's curve, and the decoupling 168 pF, which gives 0.973 VDD there.
 That crossing is now a fifth sign-off corner, ss_hot_bcs, so every row holds it.
 
+## Model pulse energy short at the slow corners
+
+The model's equal-energy rectangle of the drain current, put through the filter's Z21, gave E_P
+well under the transistors' E_P at the slow corners. The three recorded attempts, each run through
+the model bench's own decks on the extracted core:
+
+| Attempt | Rectangle and filter | tt | ss_hot | ss_cold | ff_hot | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| 1 | channel current (pin current less 0.47 pF times dV(D)/dt), Z21 with the idle driver's capacitance | -22.8% | -40.0% | not run | -13.4% | not run |
+| 2 | pin current at D, Z21 of the filter alone | -14.2% | -32.2% | -27.9% | -3.9% | -34.1% |
+| 3 | pin current, width read at half the peak, equal charge | +30.1% | +45.3% | +42.5% | +35.6% | +46.0% |
+
+The cause is the rectangle itself. The same currents' own spectra, put through the same Z21, give
+the transistors' E_P within 1.5% at tt, ss_hot and ff_hot (attempts 1 and 2 alike), so the filter
+run and the energy sum hold. The drain current has edges of 40 to 50 ps at the slow corners, and
+its equal-energy rectangle is 108 to 116 ps wide there, so the rectangle's first null (8.6 to 9.2
+GHz) lies at the top of the band, where the real current's spectrum has none. The model keeps
+attempt 2, which leaves out the linearised drain capacitance. model_agreement stays unmet at the
+three slow corners, with 34.1% at ss_hot_bcs as its best figure. A shorter drain current at the slow
+corners would move the null out of the band, but that is a
+change of the edge combiner, not of the model.
+
 ## Netlist and deck slips
 
 - A comment after a device on the same line started with `*`, which ngspice does not take as a
