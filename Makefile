@@ -5,7 +5,7 @@ CORE := signoff/gon_core.toml
 VENV := build/venv
 SIM := build/signoff/gonatra.sim.pulse/spec/pulse/tt
 
-.PHONY: test unit layout signoff pulse sizing sweeps crossings clean
+.PHONY: test unit layout signoff pulse rtl flow model datasheet sizing sweeps crossings clean
 
 test: unit layout signoff
 
@@ -29,6 +29,15 @@ signoff:
 pulse:
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) -m gonatra.plot $(SIM)/pulse.dat --vdd 1.2 --out doc/pulse_tt.png
+
+rtl:
+	sh tb/run.sh build/rtl
+
+flow:
+	sh flow/run.sh build/flow
+
+model:
+	signoff sim $(CONFIG) model --corner tt
 
 sizing:
 	$(PYTHON) sizing/gmid.py
