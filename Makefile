@@ -39,6 +39,11 @@ flow:
 model:
 	signoff sim $(CONFIG) model --corner tt
 
+# plots and the results block of doc/datasheet.md from the last whole run of the macro's configuration
+RUN ?= make signoff at $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) -m gonatra.datasheet build/signoff/gonatra/spec --run "$(RUN)" --out doc
+
 sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/invdelay.py

@@ -147,6 +147,10 @@ def main(argv=None):
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "figures": figures,
         "freq": freq.tolist(),
+        "z21_real": z21.real.tolist(),
+        "z21_imag": z21.imag.tolist(),
+        "tau": pulse.tau,
+        "amplitude": pulse.amplitude,
         "density": np.abs(density).tolist(),
         "mask_dbm_mhz": model.fcc_mask(freq).tolist(),
         "stream_dbm_mhz": {
