@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gonatra.measure import WaveformError, check_operating_point, column, measure_pulse, read_waveforms
+from gonatra.measure import (
+    WaveformError, check_operating_point, column, measure_pulse, read_waveforms, spectrum)
 from model import gonatra_model as model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,8 +102,11 @@ def main(argv=None):
 
         # transistors
         time, columns = read_waveforms(directory / "pulse.dat")
-        transistors = measure_pulse(time, column(columns, "v(ck)"), column(columns, "v(out)"), vdd=vdd)
+        out = column(columns, "v(out)")
+        transistors = measure_pulse(time, column(columns, "v(ck)"), out, vdd=vdd)
         current = column(columns, "i(vdrain)")
+        pulse_freq, pulse_density = spectrum(time, out)
+        inside = (pulse_freq > 0) & (pulse_freq <= 20e9)
 
         # model
         freq, vectors = model.read_ac(directory / "filter.dat")
@@ -117,6 +121,9 @@ def main(argv=None):
         ep = prediction.ep_pj * 1e-12
         density = model.spectrum(freq, pulse, z21)
         rates = {mode: model.highest_rate(freq, density, mode) for mode in ("ook", "ppm")}
+
+        # the same streams from the transistors' own pulse, which the rectangle's spectrum undercuts
+        measured = {mode: model.highest_rate(pulse_freq[inside], pulse_density[inside], mode) for mode in rates}
     except (OSError, RunError, WaveformError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -138,6 +145,8 @@ def main(argv=None):
         "f_hi_spread_ghz": max(low.f_hi_ghz, high.f_hi_ghz),
         "rate_ook_mhz": rates["ook"] / 1e6,
         "rate_ppm_mhz": rates["ppm"] / 1e6,
+        "rate_ook_transistor_mhz": measured["ook"] / 1e6,
+        "rate_ppm_transistor_mhz": measured["ppm"] / 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -8,8 +8,21 @@ from gonatra.measure import band_edges
 LOAD_OHMS = 50.0
 MEGAHERTZ = 1e6
 
-# fcc indoor uwb mask (47 CFR 15.517), average eirp in dBm per MHz, from each lower edge up
-FCC_INDOOR = ((0.0, -41.3), (0.96e9, -75.3), (1.61e9, -53.3), (1.99e9, -51.3), (3.1e9, -41.3), (10.6e9, -51.3))
+# fcc limits for an indoor uwb device, as eirp in dBm within a measurement bandwidth: the
+# general limits of 47 CFR 15.209 under 960 MHz (field strength at 3 m, taken as average), the
+# indoor mask of 15.517(c), and the gps bands of 15.517(d); nothing under 30 MHz is judged
+FCC_LIMITS = (
+    (30e6, 88e6, -55.2, 120e3),
+    (88e6, 216e6, -51.7, 120e3),
+    (216e6, 960e6, -49.2, 120e3),
+    (960e6, 1.61e9, -75.3, 1e6),
+    (1.61e9, 1.99e9, -53.3, 1e6),
+    (1.99e9, 3.1e9, -51.3, 1e6),
+    (3.1e9, 10.6e9, -41.3, 1e6),
+    (10.6e9, np.inf, -51.3, 1e6),
+    (1.164e9, 1.24e9, -85.3, 1e3),
+    (1.559e9, 1.61e9, -85.3, 1e3),
+)
 
 
 class ModelError(ValueError):
@@ -109,15 +122,19 @@ def efficiency(ep, p0, eac, prf):
 # streams against the mask
 
 def fcc_mask(freq):
-    edges, limits = np.array(FCC_INDOOR).T
-    return limits[np.searchsorted(edges, freq, side="right") - 1]
+    # the limits in 1 MHz, for plots
+    limits = np.full(np.shape(freq), np.nan)
+    for low, high, limit, bandwidth in FCC_LIMITS:
+        if bandwidth == MEGAHERTZ:
+            limits[(freq >= low) & (freq < high)] = limit
+    return limits
 
 
-def stream_power(freq, density, rate, mode):
-    # power in a 1 MHz bandwidth at each frequency, in watts, for equiprobable random bits at
-    # `rate` symbols per second: ook sends a pulse for a one, ppm one pulse a symbol, early or
-    # half a symbol late; the mean pulse gives lines at multiples of the rate, the spread around it
-    # the continuous part
+def stream_power(freq, density, rate, mode, bandwidth=MEGAHERTZ):
+    # power within `bandwidth` at each frequency, in watts, for equiprobable random bits at `rate`
+    # symbols per second: ook sends a pulse for a one, ppm one pulse a symbol, early or half a
+    # symbol late; the mean pulse gives lines at multiples of the rate, the spread around it the
+    # continuous part, and every line is taken at its envelope
     energy = 2 * np.abs(density) ** 2 / LOAD_OHMS
     if mode == "ook":
         continuous, lines = 0.25 * energy, 0.25 * energy
@@ -126,12 +143,20 @@ def stream_power(freq, density, rate, mode):
         continuous, lines = np.sin(angle) ** 2 * energy, np.cos(angle) ** 2 * energy
     else:
         raise ModelError(f"no stream mode {mode}")
-    return rate * continuous * MEGAHERTZ + rate**2 * lines * max(1.0, MEGAHERTZ / rate)
+    return rate * continuous * bandwidth + rate**2 * lines * max(1.0, bandwidth / rate)
 
 
 def mask_margin_db(freq, density, rate, mode):
-    level = 10 * np.log10(np.maximum(stream_power(freq, density, rate, mode), 1e-300) / 1e-3)
-    return float(np.min(fcc_mask(freq) - level))
+    margins = []
+    for low, high, limit, bandwidth in FCC_LIMITS:
+        inside = (freq >= low) & (freq < high)
+        if not inside.any():
+            continue
+        power = stream_power(freq[inside], density[inside], rate, mode, bandwidth)
+        margins.append(limit - 10 * np.log10(np.maximum(power, 1e-300) / 1e-3))
+    if not margins:
+        raise ModelError("the spectrum covers none of the mask's bands")
+    return float(np.min(np.concatenate(margins)))
 
 
 def highest_rate(freq, density, mode, low=1e3, high=1e9, steps=60):

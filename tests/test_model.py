@@ -129,8 +129,34 @@ def test_supply_line_and_efficiency():
 # streams and the mask
 
 def test_fcc_indoor_mask():
-    freq = np.array([0.5e9, 1.2e9, 1.8e9, 2.5e9, 3.1e9, 6.5e9, 10.6e9, 12e9])
-    assert model.fcc_mask(freq).tolist() == [-41.3, -75.3, -53.3, -51.3, -41.3, -41.3, -51.3, -51.3]
+    freq = np.array([1.2e9, 1.8e9, 2.5e9, 3.1e9, 6.5e9, 10.6e9, 12e9])
+    assert model.fcc_mask(freq).tolist() == [-75.3, -53.3, -51.3, -41.3, -41.3, -51.3, -51.3]
+    assert np.isnan(model.fcc_mask(np.array([0.5e9]))).all()
+
+
+def test_a_line_in_a_gps_band_breaks_the_mask():
+    # lines of 10 Msymbol/s ook at 1.2 GHz: -80 dBm in 1 MHz meets the 1 MHz mask (-75.3 dBm),
+    # but nearly all of it falls inside 1 kHz, over the gps bands' -85.3 dBm
+    rate = 10e6
+    freq = np.linspace(10e6, 20e9, 2000)
+    level = 1e-3 * 10 ** (-80 / 10)
+    square = level / (rate * 1e6 / 4 + rate**2 / 4) * LOAD / 2
+    density = np.where(np.abs(freq - 1.2e9) < 15e6, np.sqrt(square), 1e-20) + 0j
+    near = np.abs(freq - 1.2e9) < 15e6
+    in_megahertz = model.stream_power(freq[near], density[near], rate, "ook")
+    assert 10 * np.log10(in_megahertz / 1e-3) == pytest.approx(np.full(near.sum(), -80.0))
+    in_kilohertz = -80.0 + 10 * np.log10((rate * 1e3 + rate**2) / (rate * 1e6 + rate**2))
+    assert model.mask_margin_db(freq, density, rate, "ook") == pytest.approx(-85.3 - in_kilohertz, abs=1e-6)
+
+
+def test_general_limits_under_960_megahertz():
+    # 200 uV/m at 3 m is -49.2 dBm in 120 kHz: a flat continuous part 1 dB over it must show
+    rate = 100e3
+    freq = np.linspace(10e6, 20e9, 2000)
+    level = 1e-3 * 10 ** (-48.2 / 10)
+    square = level / (rate * 120e3 / 2) * LOAD / 2
+    density = np.where((freq > 300e6) & (freq < 900e6), np.sqrt(square), 1e-20) + 0j
+    assert model.mask_margin_db(freq, density, rate, "ook") == pytest.approx(-1.0, abs=0.01)
 
 
 def test_ook_stream_power_above_one_megahertz():
