@@ -171,6 +171,65 @@ seeds, a power cycle and six crossings.
      - Both drain rows hold at every corner, and the crossing at ff, -20 C and 1.32 V runs them.
      - drain_max, drain_gate_max; crossings
 
+Review of the model and the modulation logic
+--------------------------------------------
+
+The model, the modulation logic, its testbenches and the flow script were reviewed once they ran,
+by working cases through the stored block runs and through Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - At 200 MHz an OOK one is taken at 17.5 ns. rst_n falls at 20.5 ns and rises at 21.5 ns with
+       bit_valid held high, and ck_pulse rises again at 22.5 ns, 5 ns after the last CK edge. The
+       testbench moved rst_n only on falling clock edges and so never made this case.
+     - breaks the macro's CK timing
+     - After a reset, bit_ready stays low for SLOT_CLOCKS clocks, so the first pulse comes at least
+       10 ns after the release. A reset asserted within 2 ns after a pulse starts can still cut CK
+       short and move band_sel under that pulse, which the datasheet states as a usage rule.
+     - logic_bench, with resets at random sub-clock offsets
+   * - 19
+     - With ck_pulse, or busy, left out of the reset branch, the reset test still read no unknown
+       output, because Icarus takes if (X) as false while rst_n is unknown.
+     - a bench passed a broken design
+     - The reset test also runs on the Yosys gate netlist of gon_mod, whose cells carry X.
+     - logic_reset (RTL and gate netlist)
+   * - 20
+     - The stream check left out the GPS bands of 47 CFR 15.517(d) (-85.3 dBm in 1 kHz), where each
+       spectral line falls whole. At the highest rates first printed, 26.5 Msymbol/s of OOK and
+       13.5 of PPM at tt, the worst line there was 6 dB over, and 10 dB over at ss_hot.
+     - wrong datasheet figures
+     - The limits carry their own bandwidths: 15.209 under 960 MHz in 120 kHz, the indoor mask in
+       1 MHz and the GPS bands in 1 kHz. The rates fell to about 13 Msymbol/s of OOK and 7 of PPM.
+     - model tests; model bench
+   * - 21
+     - The rectangle's spectral peak is 0.9 to 1.9 dB below the transistors' pulse spectrum, so the
+       highest rates from the model alone were 10 to 25% too high under the first mask.
+     - wrong datasheet figures
+     - The model bench also puts the transistors' pulse spectrum through the same stream formulas
+       and prints both rates. The datasheet gives the lower as the limit.
+     - model bench
+   * - 22
+     - The model bench's width spread uses the specification's 5 ps, not a measured sigma, and
+       applies the baseband width's sigma to the drain current's rectangle.
+     - labelling
+     - The datasheet gives the spread at 5 ps and at the 120-sample sigma of the same run, and says
+       that the baseband sigma is taken as the rectangle's.
+     - datasheet
+
+Checked and found sound: the equal-energy rectangle and the energy sum (the currents' own spectra
+through the same Z21 give the transistors' E_P within 1.5%), the OOK and PPM spectral weights, the
+P(PRF) line and efficiency, the refusal of failed or garbled block runs, the 10 ns spacing of a PPM
+late pulse followed by an early one, and the flow script's refusal of a failed step or an
+unparsed figure.
+
 Changes to the architecture during the first cut
 -------------------------------------------------
 
