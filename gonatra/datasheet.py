@@ -51,8 +51,10 @@ MODEL_FIGURES = (
     ("eac_pj", "E_AC (pJ)", "{:.1f}"),
     ("p_1m_uw", "P at 1 Mpulse/s (uW)", "{:.1f}"),
     ("eff_pct", "Efficiency at 1 Mpulse/s (%)", "{:.2f}"),
-    ("rate_ook_mhz", "Highest OOK rate under the FCC mask (Msymbol/s)", "{:.1f}"),
-    ("rate_ppm_mhz", "Highest PPM rate under the FCC mask (Msymbol/s)", "{:.1f}"),
+    ("rate_ook_mhz", "Highest OOK rate under the FCC limits, model (Msymbol/s)", "{:.1f}"),
+    ("rate_ppm_mhz", "Highest PPM rate under the FCC limits, model (Msymbol/s)", "{:.1f}"),
+    ("rate_ook_transistor_mhz", "Highest OOK rate, transistors' pulse spectrum (Msymbol/s)", "{:.1f}"),
+    ("rate_ppm_transistor_mhz", "Highest PPM rate, transistors' pulse spectrum (Msymbol/s)", "{:.1f}"),
 )
 
 LOGIC_ROWS = (
@@ -114,14 +116,14 @@ def plot_spectrum(spec, out, run):
     single.grid(alpha=0.3)
 
     mask = np.array(record["mask_dbm_mhz"])
-    stream.step(model_freq / 1e9, mask, where="post", color="k", label="FCC indoor mask")
+    stream.plot(model_freq / 1e9, mask, color="k", label="FCC indoor mask, 1 MHz")
     for mode, rate in (("ook", "rate_ook_mhz"), ("ppm", "rate_ppm_mhz")):
         stream.plot(model_freq / 1e9, record["stream_dbm_mhz"][mode], linewidth=1,
                     label=f"{mode.upper()} at {record['figures'][rate]:.1f} Msymbol/s, model")
     stream.set_xlim(0, 14)
     stream.set_ylim(-110, -30)
     stream.set_xlabel("frequency (GHz)")
-    stream.set_ylabel("EIRP, 0 dBi (dBm/MHz)")
+    stream.set_ylabel("EIRP in 1 MHz, 0 dBi (dBm)")
     stream.legend(fontsize=7, loc="lower center")
     stream.grid(alpha=0.3)
     stamp(figure, run)

@@ -30,6 +30,14 @@ pulse also closes the switches again once its trailing edge is home.
 
 The first CK edge may come 2 us after VDD has reached 95% of its value.
 
+gon_mod (`rtl/gon_mod.sv`) is the modulation logic in front of the macro. It takes a bit stream
+with a valid/ready handshake at 200 MHz and drives CK for on-off keying or two-slot pulse-position
+modulation, and it holds a band-select register for the second band. The Python model
+(`model/gonatra_model.py`) builds the pulse spectrum from block runs of the driver's current and
+the filter's Z21, and gives E_P, the band, the supply power against PRF, the efficiency and the
+highest symbol rates under the FCC limits. The datasheet, `doc/datasheet.md`, gives the pins, the
+operating conditions and the results over corners.
+
 ## Results
 
 Figures from `make signoff` in the work tree on 2026-12-22, on the commit that added the drawn
@@ -87,8 +95,9 @@ sweeps in `doc/tau_sweep.csv` and `doc/decap_sweep.csv`. The decoupling is 20 ca
 
 ## Setting up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk`), and the sign-off
-command `signoff`, which judges every figure against the specification and the locked limits. Only a
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with its slang front end, the
+OpenROAD flow scripts under `FLOW_HOME` (`/opt/orfs/flow`), the IHP SG13G2 kit under `PDK_ROOT`
+(`/opt/pdk`), and the sign-off command `signoff`, which judges every figure against the specification and the locked limits. Only a
 run whose last line is SIGNOFF PASS is signed off. Python 3 with NumPy, pytest and Matplotlib comes
 from Debian's packages:
 
@@ -110,7 +119,11 @@ macro); it takes about 21 minutes on 8 cores:
 
     make test
 
-`make sizing` rebuilds the gm/ID, inverter-delay and filter tables in `sizing/tables`.
+`make sizing` rebuilds the gm/ID, inverter-delay and filter tables in `sizing/tables`. `make rtl`
+runs the modulation logic's testbench and reset test in Icarus Verilog, `make flow` takes it through
+the kit's stock OpenROAD flow scripts (`FLOW_HOME`, `/opt/orfs/flow`) into `build/flow`, and
+`make model` runs the model bench at typical. `make datasheet` redraws the datasheet's plots and its
+results block from the last `make signoff`.
 
 ## Repository
 
@@ -118,8 +131,12 @@ macro); it takes about 21 minutes on 8 cores:
 |---|---|
 | cells | one SPICE subcircuit a block; gon_core is the drawn core, gon_top the macro |
 | layout | the gdstk script that draws gon_core from the kit's PCells |
-| benches | ngspice decks of the sign-off benches |
-| gonatra | measurement code (pulse FFT, band edges, energy, delay, pulse counting) and plots |
+| benches | ngspice decks of the sign-off benches, and the d_cosim bench of the logic and the macro |
+| model | the Python model and its command bench |
+| rtl | gon_mod, and gon_macro, the macro's behavioural model |
+| tb | the logic's self-checking testbench, reset test and d_cosim wrapper |
+| flow | the stock-flow script, its configuration and constraints |
+| gonatra | measurement code (pulse FFT, band edges, energy, delay, pulse counting), plots and the datasheet's generator |
 | sizing | gm/ID, current density, inverter delay and filter scripts with their generated tables |
 | signoff | sign-off configuration, the copy of the locked limits, and the pending list |
 | tests | unit tests, and the planted faults in `tests/faults` |

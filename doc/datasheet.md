@@ -85,15 +85,32 @@ with Z21 the transimpedance from the drain node to OUT of an AC run of the filte
 the antenna. E_P is 2/50 ohm times the integral of |S|^2 over positive frequencies, and the band is
 read at -10 dB from the peak as for the transistors. P0Hz and E_AC come from the standby and energy
 runs, so the supply power is P(PRF) = P0Hz + E_AC PRF and the efficiency is
-E_P / (P0Hz/PRF + E_AC). The width spread holds the amplitude B and moves tau by three sigma either
-way.
+E_P / (P0Hz/PRF + E_AC).
 
 The power spectral density of a stream assumes equiprobable random bits. OOK at a symbol rate R
 gives a continuous part R |S|^2/4 and lines of R^2 |S|^2/4 at multiples of R. Two-slot PPM, with the
 late slot half a symbol after the early one, gives R |S|^2 sin^2(pi f / 2R) and lines of
-R^2 |S|^2 cos^2(pi f / 2R). The level in each 1 MHz is compared with the FCC indoor mask (average
-EIRP) for an antenna of 0 dBi, with every line counted at its envelope. The FCC's peak limit in
-50 MHz is not modelled.
+R^2 |S|^2 cos^2(pi f / 2R). Every line is counted at its envelope, and the power in each limit's own
+bandwidth is compared with the FCC limits for an indoor UWB device, as EIRP with a 0 dBi antenna.
+
+| Band | Limit | Bandwidth | Rule |
+|---|---|---|---|
+| 30 to 88 MHz | -55.2 dBm | 120 kHz | 47 CFR 15.209, 100 uV/m at 3 m |
+| 88 to 216 MHz | -51.7 dBm | 120 kHz | 47 CFR 15.209, 150 uV/m at 3 m |
+| 216 to 960 MHz | -49.2 dBm | 120 kHz | 47 CFR 15.209, 200 uV/m at 3 m |
+| 0.96 to 1.61 GHz | -75.3 dBm | 1 MHz | 47 CFR 15.517(c) |
+| 1.61 to 1.99 GHz | -53.3 dBm | 1 MHz | 47 CFR 15.517(c) |
+| 1.99 to 3.1 GHz | -51.3 dBm | 1 MHz | 47 CFR 15.517(c) |
+| 3.1 to 10.6 GHz | -41.3 dBm | 1 MHz | 47 CFR 15.517(c) |
+| above 10.6 GHz | -51.3 dBm | 1 MHz | 47 CFR 15.517(c) |
+| 1164 to 1240 MHz, 1559 to 1610 MHz | -85.3 dBm | 1 kHz | 47 CFR 15.517(d) |
+
+The 15.209 limits are quasi-peak figures and are taken here as averages. Nothing below 30 MHz and
+no peak limit (0 dBm in 50 MHz) is judged. The highest rate that meets every limit is given twice,
+from the model's spectrum and from the transistors' own pulse spectrum through the same stream
+formulas, and the lower of the two is the one to design to. At these rates the lines in the GPS
+bands bind. The width spread holds B and moves tau by three sigma, with the baseband width's sigma
+taken as the rectangle's.
 
 The model's E_P is within 20% of the transistors' at tt and ff_hot but 28 to 34% low at the slow
 corners, so model_agreement stands unmet in the pending list. The same currents' own spectra through
