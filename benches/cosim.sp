@@ -27,7 +27,7 @@ end
 
 * libvvp runs once in a process, and a separate op would use it up before the transient,
 * so the transient's own operating point from the idle nodesets stands in for the op
-tran 2p 180n 0 20p
+tran 2p 200n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata cosim.dat v(ck) v(out) v(start)

@@ -19,12 +19,14 @@ module gon_mod #(
   localparam int PHASE_BITS = $clog2(SYMBOL_CLOCKS);
   localparam logic [PHASE_BITS-1:0] LAST_PHASE = PHASE_BITS'(SYMBOL_CLOCKS - 1);
   localparam logic [PHASE_BITS-1:0] LATE_PHASE = PHASE_BITS'(SLOT_CLOCKS);
+  localparam int HOLD_BITS = $clog2(SLOT_CLOCKS + 1);
 
   logic                  busy;
   logic [PHASE_BITS-1:0] phase;
   logic                  symbol_bit;
   logic                  symbol_ppm;
   logic                  accept;
+  logic [HOLD_BITS-1:0]  hold;
 
   // ook sends in the early slot on a one; ppm sends early on a zero, late on a one
   function automatic logic fires(input logic data, input logic ppm, input logic [PHASE_BITS-1:0] at);
@@ -34,9 +36,20 @@ module gon_mod #(
       return data && at == '0;
   endfunction
 
-  assign bit_ready = !busy || phase == LAST_PHASE;
+  assign bit_ready = hold == '0 && (!busy || phase == LAST_PHASE);
   assign accept = bit_valid && bit_ready;
 
+  // no bit is taken for SLOT_CLOCKS edges after reset, so the first pulse keeps a whole slot
+  // from a pulse that the reset cut short
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      hold <= HOLD_BITS'(SLOT_CLOCKS);
+    else if (hold != '0)
+      hold <= hold - 1'b1;
+  end
+
+  // rst_n must not fall within 2 ns after a pulse starts, or CK is high under 1 ns and band_sel
+  // moves while the macro still makes that pulse
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy <= 1'b0;

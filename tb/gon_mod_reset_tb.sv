@@ -20,7 +20,8 @@ module gon_mod_reset_tb #(
   int unknown_outputs = 0;
   int checks = 0;
 
-  gon_mod #(.SLOT_CLOCKS(SLOT_CLOCKS)) dut (
+  // the gate netlist has no parameters, so both views run the default SLOT_CLOCKS
+  gon_mod dut (
     .clk(clk),
     .rst_n(rst_n),
     .mode(mode),

@@ -12,6 +12,8 @@ module gon_mod_tb #(
   localparam int CLOSEST_PAIRS = 64;
   localparam int WATCHDOG_CLOCKS = 100000;
   localparam int NEVER = -1000;
+  localparam real PULSE_CLEAR_NS = 2.0;
+  localparam real EDGE_CLEAR_NS = 0.2;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -68,6 +70,9 @@ module gon_mod_tb #(
   logic    band_expected = 1'b0;
   logic    frame_band = 1'b0;
   logic    last_mode = 1'bx;
+  bit      in_reset = 1'b1;
+  int      release_edge = 0;
+  realtime pulse_rise = -1.0e6;
 
   int ook_symbols = 0;
   int ook_ones = 0;
@@ -78,6 +83,10 @@ module gon_mod_tb #(
   int closest = 0;
   int gaps = 0;
   int resets_in_symbol = 0;
+  int resets_off_edge = 0;
+  int resets_in_pulse = 0;
+  int resets_moved = 0;
+  int releases_in_clock = 0;
   int pulses_seen = 0;
 
   task automatic fail(input string what);
@@ -112,7 +121,8 @@ module gon_mod_tb #(
       void'(expected.pop_front());
     end
 
-    ready_model = edge_index - last_accept >= SYMBOL_CLOCKS;
+    ready_model = !in_reset && edge_index - release_edge > SLOT_CLOCKS &&
+                  edge_index - last_accept >= SYMBOL_CLOCKS;
     busy_model = edge_index - last_accept <= SYMBOL_CLOCKS;
     if (bit_ready !== ready_model)
       fail($sformatf("bit_ready %b, expected %b", bit_ready, ready_model));
@@ -164,12 +174,22 @@ module gon_mod_tb #(
       if (expected[i] <= edge_index)
         kept.push_back(expected[i]);
     expected = kept;
+    in_reset = 1'b1;
     last_accept = NEVER;
     last_slot = NEVER;
     expect_high = 1'b0;
     band_expected = 1'b0;
     frame_band = 1'b0;
   end
+
+  // the hold-off counts the clock edges after this one
+  always @(posedge rst_n) begin : release_scoreboard
+    in_reset = 1'b0;
+    release_edge = edge_index;
+  end
+
+  always @(posedge ck_pulse)
+    pulse_rise = $realtime;
 
   always @(posedge pulse) begin : pulse_monitor
     realtime delay;
@@ -225,8 +245,63 @@ module gon_mod_tb #(
     rst_n = 1'b1;
   endtask
 
+  // rst_n is kept clear of rising clk edges, so that it never races clk in the simulator
+  task automatic wait_clear_of_edge(input realtime delay);
+    realtime at;
+    realtime since;
+
+    at = $realtime + delay;
+    since = at - CLOCK_NS / 2 - CLOCK_NS * $floor((at - CLOCK_NS / 2) / CLOCK_NS);
+    if (since < EDGE_CLEAR_NS)
+      at += EDGE_CLEAR_NS - since;
+    else if (since > CLOCK_NS - EDGE_CLEAR_NS)
+      at += CLOCK_NS - since + EDGE_CLEAR_NS;
+    #(at - $realtime);
+  endtask
+
+  // a bit is offered across the release, so that any bit taken too soon shows
+  task automatic reset_with_bit_offered(input int hold_steps);
+    int asserted_edge;
+
+    rst_n = 1'b0;
+    resets_off_edge++;
+    asserted_edge = edge_index;
+    mode = 1'(below(2));
+    bit_in = 1'(below(2));
+    bit_valid = 1'b1;
+    wait_clear_of_edge(0.5 + 0.1 * hold_steps);
+    rst_n = 1'b1;
+    if (edge_index == asserted_edge)
+      releases_in_clock++;
+  endtask
+
+  // a pulse starts, and 2 to 4 ns later rst_n falls inside it
+  task automatic reset_in_pulse(input logic ppm, input logic data, input realtime after, input int hold_steps);
+    send(ppm, data);
+    wait (ck_pulse === 1'b1);
+    #(after);
+    resets_in_pulse++;
+    reset_with_bit_offered(hold_steps);
+  endtask
+
+  // rst_n falls at any sub-clock offset, but never in the first 2 ns of a pulse
+  task automatic reset_anywhere(input int delay_steps, input int hold_steps);
+    realtime high;
+
+    wait_clear_of_edge(0.2 + 0.1 * delay_steps);
+    high = $realtime - pulse_rise;
+    if (ck_pulse === 1'b1 && high < PULSE_CLEAR_NS) begin
+      resets_moved++;
+      #(PULSE_CLEAR_NS - high + 0.1 * below(5));
+    end
+    if (ck_pulse === 1'b1)
+      resets_in_pulse++;
+    reset_with_bit_offered(hold_steps);
+  endtask
+
   initial begin : stimulus
     logic ppm;
+    logic pulse_ppm;
 
     #1 rst_n = 1'b0;
     repeat (3) @(negedge clk);
@@ -246,6 +321,11 @@ module gon_mod_tb #(
         end
         6, 7: pause(3 + below(4));
         8: reset_inside_symbol(below(SYMBOL_CLOCKS), 2 + below(3));
+        9: begin
+          pulse_ppm = 1'(below(2));
+          reset_in_pulse(pulse_ppm, pulse_ppm ? 1'(below(2)) : 1'b1, PULSE_CLEAR_NS + 0.1 * below(21), below(120));
+        end
+        10: reset_anywhere(below(97), below(120));
         default: ;
       endcase
     end
@@ -269,6 +349,10 @@ module gon_mod_tb #(
       send(1'b0, 1'b1);
     end
 
+    // resets inside ook ones and ppm zeros, released before the next edge with a bit offered
+    for (int step = 0; step <= 20; step++)
+      reset_in_pulse(step % 2 == 1, step % 2 == 0, PULSE_CLEAR_NS + 0.1 * step, (20 - step) / 2);
+
     pause(2 * SYMBOL_CLOCKS);
     band_in = !band_sel;
     pause(4);
@@ -282,6 +366,9 @@ module gon_mod_tb #(
     $display("ppm symbols sent: %0d (%0d ones)", ppm_symbols, ppm_ones);
     $display("frames: %0d, mode changes: %0d, gaps: %0d, resets inside a symbol: %0d",
              frames, mode_changes, gaps, resets_in_symbol);
+    $display("resets at sub-clock offsets: %0d, %0d inside a pulse, %0d released before the next clk edge",
+             resets_off_edge, resets_in_pulse, releases_in_clock);
+    $display("resets moved past the first %0.1f ns of a pulse: %0d", PULSE_CLEAR_NS, resets_moved);
     $display("pulses: %0d, of which %0d at the least spacing of %0d clocks", pulses_seen, closest, SLOT_CLOCKS);
     $display("macro timing errors: %0d", macro_errors);
     $display("failures = %0d", failures + macro_errors);
