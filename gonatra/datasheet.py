@@ -34,7 +34,7 @@ MACRO_ROWS = (
     ("drain_gate_max", "Driver Vdg, highest (V)", "{:.2f}"),
     ("standby_power", "Standby power P0Hz (uW)", "{:.3f}"),
     ("standby_power_fast", "Standby power P0Hz, stretch row (uW)", "{:.2f}"),
-    ("switch_release", "EN after a 1 us hold (mV)", "{:.3f}"),
+    ("switch_release", "EN after a 1 us hold (uV)", "{:.2f}"),
     ("dynamic_energy", "Dynamic energy E_AC (pJ)", "{:.1f}"),
 )
 
@@ -193,7 +193,7 @@ def results(spec, run):
     corners = list(CORNERS)
     macro = []
     for row, label, form in MACRO_ROWS:
-        scale = 1e3 if row == "switch_release" else 1.0
+        scale = 1e6 if row == "switch_release" else 1.0
         macro.append([label] + [cell(values, row, corner, form, scale) for corner in corners])
     for row, samples in (("baseband_sigma", 30), ("baseband_sigma_120", 120)):
         where = f"tt, sigma of {samples} samples"

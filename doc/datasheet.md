@@ -142,16 +142,20 @@ pulse is one clock period high on ck_pulse, which drives CK.
 The closest pulses are a PPM one followed by a PPM zero, SLOT_CLOCKS clocks apart. A slot must
 therefore last at least 10 ns, and SLOT_CLOCKS must be at least 2 so that CK falls between them.
 band_sel follows band_in only while no symbol runs and bit_valid is low, so it is static through a
-frame. rst_n clears ck_pulse at once, so it must not be asserted within 1 ns after a clock edge that
-starts a pulse, to avoid a CK high time under the 1 ns minimum.
+frame. After rst_n is released, bit_ready stays low for SLOT_CLOCKS clock edges, so the first pulse
+after a reset comes at least one slot after any pulse that the reset cut short. rst_n clears
+ck_pulse and band_sel at once. It must therefore not be asserted within 2 ns after a clock edge that
+starts a pulse, because CK would be high for less than 1 ns and band_sel would change while the
+macro is still making that pulse.
 
 The self-checking testbench (`tb/gon_mod_tb.sv`) runs gon_mod in Icarus against gon_macro, a
 behavioural model of the macro that makes one pulse for each CK rising edge and counts an error for
 CK high or low under 1 ns or a period under 10 ns. It sends 4000 fixed-seed bits in both modes, with
 mode changes, gaps, unknown data while bit_valid is low, back-to-back closest pulses and resets
-inside symbols, and checks every pulse against the slot that its bit predicts. The reset test
-(`tb/gon_mod_reset_tb.sv`) starts with every input unknown and counts unknown outputs during and
-after reset. `flow/run.sh` takes gon_mod through the kit's stock OpenROAD flow with the slow and
+inside symbols and pulses at random sub-clock offsets, and checks every pulse against the slot
+that its bit predicts. The reset test (`tb/gon_mod_reset_tb.sv`) starts with every input unknown
+and counts unknown outputs during and after reset, on the RTL and on the Yosys gate netlist, where
+an unreset register shows as unknown. `flow/run.sh` takes gon_mod through the kit's stock OpenROAD flow with the slow and
 fast libraries and a 5% derate on a die of 145 um by 145 um, and times the routed result at each
 corner alone. A d_cosim run drives the transistor macro's CK from gon_mod for one OOK byte.
 
