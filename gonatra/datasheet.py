@@ -117,7 +117,11 @@ def plot_spectrum(spec, out, run):
 
     mask = np.array(record["mask_dbm_mhz"])
     stream.plot(model_freq / 1e9, mask, color="k", label="FCC indoor mask, 1 MHz")
-    for mode, rate in (("ook", "rate_ook_mhz"), ("ppm", "rate_ppm_mhz")):
+    for low, high, limit, bandwidth in model.FCC_LIMITS:
+        if bandwidth == 1e3:
+            stream.axvspan(low / 1e9, high / 1e9, color="C3", alpha=0.3, linewidth=0)
+    stream.plot([], [], color="C3", alpha=0.3, linewidth=6, label="GPS bands, -85.3 dBm in 1 kHz")
+    for mode, rate in (("ppm", "rate_ppm_mhz"), ("ook", "rate_ook_mhz")):
         stream.plot(model_freq / 1e9, record["stream_dbm_mhz"][mode], linewidth=1,
                     label=f"{mode.upper()} at {record['figures'][rate]:.1f} Msymbol/s, model")
     stream.set_xlim(0, 14)
