@@ -40,12 +40,12 @@ operating conditions and the results over corners.
 
 ## Results
 
-Figures from `make signoff` in the work tree on 2026-12-22, on the commit that added the drawn
-core (gon_core: SIGNOFF PASS; gonatra: SIGNOFF OPEN, the open items being those of
-`signoff/pending`). The macro's benches simulate the drawn core's C-only extraction; the filter, its
-capacitors, the inductors and the decoupling are schematic with their estimated wire loads. No
-figure here comes from the model, which is not built yet. ss_hot_bcs is ss at 85 C and 1.08 V with
-bcs passives, run as a fifth corner.
+Figures from `make test` in the work tree at commit 65aae09 on 2026-12-22 (gon_core: SIGNOFF PASS;
+gonatra: SIGNOFF OPEN, whose one open row, model_agreement, stands in `signoff/pending`). The
+macro's benches simulate the drawn core's C-only extraction; the filter, its capacitors, the
+inductors and the decoupling are schematic with their estimated wire loads. The last two rows come
+from the model. ss_hot_bcs is ss at 85 C and 1.08 V with bcs passives, run as a fifth corner. The
+datasheet gives the same run's figures in full, the model's at every corner among them.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ss_hot_bcs | Specification |
 |---|---|---|---|---|---|---|
@@ -62,8 +62,21 @@ bcs passives, run as a fifth corner.
 | Dynamic energy E_AC (pJ) | 17.2 | | | | | at most 30 at tt |
 | BB peak (share of VDD) | 0.996 | 0.988 | 1.009 | 0.985 | 0.973 | own row, at least 0.97 |
 | Driver Vds, Vdg, highest (V) | 1.46, 1.13 | 1.07, 1.02 | 1.17, 1.04 | 1.62, 1.26 | 1.10, 1.02 | own rows, at most 2.0 and 1.65 |
-| Efficiency at 1 Mpulse/s (%) | not built | | | | | stretch, at least 1.5 from the model |
-| Model E_P against transistors (%) | not built | | | | | at most 20 |
+| Efficiency at 1 Mpulse/s, model (%) | 7.02 | 2.50 | 3.12 | 7.17 | 2.42 | stretch, at least 1.5 |
+| Model E_P against the transistors' (%) | 14.2 | 32.2 | 27.9 | 3.9 | 34.1 | at most 20; unmet at the slow corners |
+
+The model's E_P falls short at the slow corners because the equal-energy rectangle of the drain
+current puts its first null at the top of the band there. Its three recorded attempts are in
+`doc/failures.md`.
+
+| Modulation logic, same run | Result | Specification |
+|---|---|---|
+| Self-checking testbench failures | 0 | 0 |
+| Unknown outputs after reset, RTL and gate netlist | 0 | 0 |
+| Worst setup slack, slow and fast, 5% derate (ns) | 2.246 | at least 0 |
+| Worst hold slack, slow and fast, 5% derate (ns) | 0.105 | at least 0 |
+| Routing DRC violations | 0 | 0 |
+| OOK byte through d_cosim into the transistor macro, slot errors | 0 | own row, 0 |
 
 The baseband sigma on the extracted core is lower than the 1.9 ps of the schematic, because the
 extraction gives every finger its own device and so its own mismatch draw. The core's own
@@ -113,9 +126,10 @@ from PyPI, which `make layout` installs on first use:
 
     make layout
 
-Run the tests, which are the measurement code's unit tests, the layout, and then both sign-off
-configurations whole (`signoff/gon_core.toml` for the drawn core, `signoff/gonatra.toml` for the
-macro); it takes about 21 minutes on 8 cores:
+Run the tests, which are the unit tests of the measurement code and the model, the layout, and
+then both sign-off configurations whole (`signoff/gon_core.toml` for the drawn core,
+`signoff/gonatra.toml` for the macro, with the logic's benches and flow); it takes about 21 minutes
+on 8 cores:
 
     make test
 
