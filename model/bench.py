@@ -105,14 +105,14 @@ def main(argv=None):
         out = column(columns, "v(out)")
         transistors = measure_pulse(time, column(columns, "v(ck)"), out, vdd=vdd)
         current = column(columns, "i(vdrain)")
-        pulse_freq, pulse_density = spectrum(time, out)
-        inside = (pulse_freq > 0) & (pulse_freq <= 20e9)
 
         # model
         freq, vectors = model.read_ac(directory / "filter.dat")
         if "v(out)" not in vectors:
             raise RunError("the filter run wrote no v(out)")
         z21 = vectors["v(out)"]
+        pulse_freq, pulse_density = spectrum(time, out)
+        inside = (pulse_freq > 0) & (pulse_freq <= freq[-1])
         pulse = model.rectangle(time, current)
         prediction = model.predict(freq, pulse, z21)
         low, high = model.width_spread(freq, pulse, z21, arguments.sigma_ps * 1e-12)
