@@ -1,5 +1,8 @@
 Gonatra baseband width, one mismatch sample
 .include $ROOT/benches/macro_idle.spice
+.param band=0
+VBAND bandsrc 0 {band*vdd}
+RBAND bandsrc band 100
 VCK cksrc 0 DC 0 PWL(0 0 0.5n 0 0.6n {vdd})
 
 .control

@@ -2,6 +2,7 @@
 .include $ROOT/cells/gon_core.spice
 .include $ROOT/cells/gon_ind.spice
 .include $ROOT/cells/gon_bpf.spice
+.include $ROOT/cells/gon_bsw.spice
 VSUP sup 0 {vdd}
 RSUP sup bond 1
 LSUP bond vdd 1n
@@ -9,7 +10,9 @@ RCK cksrc ck 100
 XCORE ck dpin bb vdd 0 gon_core
 * ammeter of the driver's drain current, for the model
 VDRAIN d dpin 0
-XBPF d out vdd 0 gon_bpf
+XBPF d p out vdd 0 gon_bpf
+* band banks; each deck drives band
+XBSW band p out vdd 0 gon_bsw
 CPAD out 0 0.2p
 RANT out 0 50
 

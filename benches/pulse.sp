@@ -1,9 +1,14 @@
 Gonatra single pulse from the idle balance
 .include $ROOT/benches/macro_idle.spice
+.param band=0
+VBAND bandsrc 0 {band*vdd}
+RBAND bandsrc band 100
+.csparam bandc={band}
 VCK cksrc 0 DC 0 PWL(0 0 1n 0 1.1n {vdd})
 
 .control
 set num_threads=1
+echo "band = $&bandc"
 op
 let p0_uw = -vddc*i(vsup)*1e6
 echo "idle_uw = $&p0_uw"

@@ -1,5 +1,8 @@
 Gonatra standby power and switch release
 .include $ROOT/benches/macro_idle.spice
+.param band=0
+VBAND bandsrc 0 {band*vdd}
+RBAND bandsrc band 100
 VCK cksrc 0 DC 0 PWL(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0)
 
 .control

@@ -1,6 +1,9 @@
 Gonatra power-up, a power cycle, then the first ck edge
 .include $ROOT/cells/gon_core.spice
-.param ramp=1u cycle=0
+.include $ROOT/cells/gon_ind.spice
+.include $ROOT/cells/gon_bpf.spice
+.include $ROOT/cells/gon_bsw.spice
+.param ramp=1u cycle=0 band=0
 .csparam vddc={vdd}
 
 * supply ramps from 0 with ck low; with cycle=1 it drops 3 us later (1 us down, 5 us off, 1 us up)
@@ -12,7 +15,10 @@ LSUP bond vdd 1n
 VCK cksrc 0 PWL(0 0 {ramp+2u+cycle*10u} 0 {ramp+2u+cycle*10u+100p} {vdd})
 RCK cksrc ck 100
 XCORE ck d bb vdd 0 gon_core
-XBPF d out vdd 0 gon_bpf
+XBPF d p out vdd 0 gon_bpf
+XBSW band p out vdd 0 gon_bsw
+VBAND bandsrc 0 {band*vdd}
+RBAND bandsrc band 100
 CPAD out 0 0.2p
 RANT out 0 50
 

@@ -1,5 +1,8 @@
 Gonatra four-edge pulse train
 .include $ROOT/benches/macro_idle.spice
+.param band=0
+VBAND bandsrc 0 {band*vdd}
+RBAND bandsrc band 100
 * two edges 10 ns apart with 1 ns high, then two 200 ns apart with 150 ns high
 VCK cksrc 0 DC 0 PWL(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0
 + 11n 0 11.1n {vdd} 12n {vdd} 12.1n 0

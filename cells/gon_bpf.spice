@@ -1,4 +1,4 @@
-.subckt gon_bpf D OUT VDD VSS
+.subckt gon_bpf D P OUT VDD VSS
 
 * first resonator, biases the drain at vdd
 XL1 VDD D VSS gon_ind l=500p                                 ; with XL2 0.25 nH, the drain's impedance that holds the ring within the cascode's ratings

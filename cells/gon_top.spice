@@ -1,4 +1,5 @@
-.subckt gon_top CK OUT VDD VSS
+.subckt gon_top CK BAND OUT VDD VSS
 Xcore CK D BB VDD VSS gon_core
-Xbpf D OUT VDD VSS gon_bpf
+Xbpf D P OUT VDD VSS gon_bpf
+Xbsw BAND P OUT VDD VSS gon_bsw
 .ends gon_top

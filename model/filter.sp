@@ -1,10 +1,15 @@
 Gonatra filter transimpedance from the drain to the antenna
 .include $ROOT/cells/gon_ind.spice
 .include $ROOT/cells/gon_bpf.spice
+.include $ROOT/cells/gon_bsw.spice
+.param band=0
 VSUP sup 0 {vdd}
 RSUP sup bond 1
 LSUP bond vdd 1n
-XBPF d out vdd 0 gon_bpf
+XBPF d p out vdd 0 gon_bpf
+XBSW band p out vdd 0 gon_bsw
+VBAND bandsrc 0 {band*vdd}
+RBAND bandsrc band 100
 CPAD out 0 0.2p
 RANT out 0 50
 
