@@ -28,7 +28,7 @@ def slot_errors(starts, pulses, bits, slot):
     return int(wrong.sum() + np.sum(owner < 0))
 
 
-def measure(time, ck, out, start, bits, vdd, slot=SLOT_CLOCKS * CLOCK):
+def measure(time, ck, out, start, bits, vdd, slot=SLOT_CLOCKS * CLOCK, band=None):
     starts = rising_edges(time, start, vdd / 2)
     if len(starts) != len(bits):
         raise WaveformError(f"{len(starts)} symbols started, not {len(bits)}")
@@ -36,6 +36,10 @@ def measure(time, ck, out, start, bits, vdd, slot=SLOT_CLOCKS * CLOCK):
         raise WaveformError("symbols start closer together than one symbol")
     if time[-1] < starts[-1] + 2 * slot:
         raise WaveformError(f"the record ends {(time[-1] - starts[-1]) * 1e9:.2f} ns after the last symbol's start")
+
+    # the byte is sent in band 1, so BAND must stay low throughout
+    if band is not None and np.max(band) > vdd / 2:
+        raise WaveformError(f"BAND reaches {np.max(band):.3f} V during a band 1 byte")
 
     pulses = out_pulses(time, out)
     return {
@@ -79,7 +83,7 @@ def main(argv=None):
             check_operating_point(Path(directory) / "run.log")
         time, columns = read_waveforms(path)
         figures = measure(time, column(columns, "v(ck)"), column(columns, "v(out)"),
-                          column(columns, "v(start)"), bits, vdd)
+                          column(columns, "v(start)"), bits, vdd, band=column(columns, "v(band)"))
     except (OSError, WaveformError) as error:
         print(f"cosim: {error}", file=sys.stderr)
         return 1

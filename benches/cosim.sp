@@ -10,12 +10,15 @@ ASAMPLE [clock reset] [clk rst_n] sampler
 * modulation logic
 * an output delay above the 20 ps step limit keeps d_cosim from cutting back an accepted step,
 * which Icarus can not undo
-AMOD [clk rst_n] [ck_pulse symbol_start] modulator
+AMOD [clk rst_n] [ck_pulse symbol_start band_sel] modulator
 .model modulator d_cosim simulation="ivlng" sim_args=["gon_mod_cosim.vvp"] delay=100p
 
 * ck_pulse drives cksrc, and RCK feeds CK as in the other benches
-ADRIVE [ck_pulse symbol_start] [cksrc start] driver
+ADRIVE [ck_pulse symbol_start band_sel] [cksrc start bandsrc] driver
 .model driver dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* band select through a source impedance to the macro's BAND pin
+RBAND bandsrc band 100
 
 .control
 set num_threads=1
@@ -30,6 +33,6 @@ end
 tran 2p 200n 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata cosim.dat v(ck) v(out) v(start)
+wrdata cosim.dat v(ck) v(out) v(start) v(band)
 .endc
 .end

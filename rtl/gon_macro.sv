@@ -5,9 +5,11 @@ module gon_macro #(
   parameter real WIDTH_NS = 0.5,
   parameter real MIN_HIGH_NS = 1.0,
   parameter real MIN_LOW_NS = 1.0,
-  parameter real MIN_PERIOD_NS = 10.0
+  parameter real MIN_PERIOD_NS = 10.0,
+  parameter real SETTLE_NS = 1000.0
 ) (
   input  logic ck,
+  input  logic band,
   output logic pulse,
   output int   pulse_count,
   output int   error_count
@@ -18,6 +20,8 @@ module gon_macro #(
   logic    level;
   bit      rose;
   bit      fell;
+  realtime last_band;
+  bit      band_moved;
 
   event timing_error;
 
@@ -28,6 +32,7 @@ module gon_macro #(
     level = 1'bx;
     rose = 1'b0;
     fell = 1'b0;
+    band_moved = 1'b0;
   end
 
   task automatic flag(input string reason);
@@ -36,6 +41,13 @@ module gon_macro #(
     -> timing_error;
   endtask
 
+  // a move out of an unknown level counts as well, because the banks may have stood either way
+  always @(band)
+    if (!$isunknown(band)) begin
+      last_band = $realtime;
+      band_moved = 1'b1;
+    end
+
   // ck is unknown until its register is reset, so only a loss of level after that is flagged
   always @(ck) begin
     if (ck === 1'b1 && level !== 1'b1) begin
@@ -43,6 +55,10 @@ module gon_macro #(
         flag($sformatf("CK period of %0.3f ns", $realtime - last_rise));
       if (fell && $realtime - last_fall < MIN_LOW_NS)
         flag($sformatf("CK low for %0.3f ns", $realtime - last_fall));
+      if (level === 1'b0 && $isunknown(band))
+        flag("BAND unknown at a CK edge");
+      else if (band_moved && $realtime - last_band < SETTLE_NS)
+        flag($sformatf("CK %0.3f ns after a BAND change", $realtime - last_band));
       last_rise = $realtime;
       rose = 1'b1;
       pulse_count++;

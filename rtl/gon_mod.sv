@@ -2,7 +2,9 @@
 module gon_mod #(
   // a slot of SLOT_CLOCKS clocks must last at least 10 ns, the macro's least CK period;
   // two clocks is the least, so that back-to-back pulses keep a low clock between them
-  parameter int SLOT_CLOCKS = 2
+  parameter int SLOT_CLOCKS = 2,
+  // the macro's band needs 1 us to settle after BAND moves, 200 clocks at 200 MHz
+  parameter int SETTLE_CLOCKS = 200
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -20,13 +22,15 @@ module gon_mod #(
   localparam logic [PHASE_BITS-1:0] LAST_PHASE = PHASE_BITS'(SYMBOL_CLOCKS - 1);
   localparam logic [PHASE_BITS-1:0] LATE_PHASE = PHASE_BITS'(SLOT_CLOCKS);
   localparam int HOLD_BITS = $clog2(SLOT_CLOCKS + 1);
+  localparam int SETTLE_BITS = $clog2(SETTLE_CLOCKS + 1);
 
-  logic                  busy;
-  logic [PHASE_BITS-1:0] phase;
-  logic                  symbol_bit;
-  logic                  symbol_ppm;
-  logic                  accept;
-  logic [HOLD_BITS-1:0]  hold;
+  logic                   busy;
+  logic [PHASE_BITS-1:0]  phase;
+  logic                   symbol_bit;
+  logic                   symbol_ppm;
+  logic                   accept;
+  logic [HOLD_BITS-1:0]   hold;
+  logic [SETTLE_BITS-1:0] settle;
 
   // ook sends in the early slot on a one; ppm sends early on a zero, late on a one
   function automatic logic fires(input logic data, input logic ppm, input logic [PHASE_BITS-1:0] at);
@@ -36,7 +40,7 @@ module gon_mod #(
       return data && at == '0;
   endfunction
 
-  assign bit_ready = hold == '0 && (!busy || phase == LAST_PHASE);
+  assign bit_ready = hold == '0 && settle == '0 && (!busy || phase == LAST_PHASE);
   assign accept = bit_valid && bit_ready;
 
   // no bit is taken for SLOT_CLOCKS edges after reset, so the first pulse keeps a whole slot
@@ -73,12 +77,20 @@ module gon_mod #(
     end
   end
 
-  // the band follows band_in only between frames, so it never moves under a pulse
+  // the band follows band_in only between frames, so it never moves under a pulse, and each move
+  // holds bit_ready low for SETTLE_CLOCKS edges. rst_n clears band_sel and the count together, so
+  // bit_valid must stay low for SETTLE_CLOCKS clocks after the release of a reset unless band_sel
+  // was 0 and settled when rst_n fell.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       band_sel <= 1'b0;
-    else if (!busy && !bit_valid)
+      settle <= '0;
+    end else if (!busy && !bit_valid && band_in != band_sel) begin
       band_sel <= band_in;
+      settle <= SETTLE_BITS'(SETTLE_CLOCKS);
+    end else if (settle != '0) begin
+      settle <= settle - 1'b1;
+    end
   end
 
 endmodule

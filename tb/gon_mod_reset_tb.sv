@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 module gon_mod_reset_tb #(
-  parameter int SLOT_CLOCKS = 2
+  parameter int SLOT_CLOCKS = 2,
+  parameter int SETTLE_CLOCKS = 200
 );
 
   localparam int SYMBOL_CLOCKS = 2 * SLOT_CLOCKS;
@@ -20,7 +21,7 @@ module gon_mod_reset_tb #(
   int unknown_outputs = 0;
   int checks = 0;
 
-  // the gate netlist has no parameters, so both views run the default SLOT_CLOCKS
+  // the gate netlist has no parameters, so both views run the default SLOT_CLOCKS and SETTLE_CLOCKS
   gon_mod dut (
     .clk(clk),
     .rst_n(rst_n),
@@ -69,6 +70,12 @@ module gon_mod_reset_tb #(
     repeat (3) begin
       @(negedge clk);
       check("idle clocks after release");
+    end
+
+    // band_sel moves to band_in after the release, so the bit waits out the settling count
+    repeat (SETTLE_CLOCKS) begin
+      @(negedge clk);
+      check("settling clocks after release");
     end
 
     // one ppm one, then idle

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 module gon_mod_tb #(
-  parameter int SLOT_CLOCKS = 2
+  parameter int SLOT_CLOCKS = 2,
+  parameter int SETTLE_CLOCKS = 200
 );
 
   localparam int SYMBOL_CLOCKS = 2 * SLOT_CLOCKS;
@@ -14,6 +15,8 @@ module gon_mod_tb #(
   localparam int NEVER = -1000;
   localparam real PULSE_CLEAR_NS = 2.0;
   localparam real EDGE_CLEAR_NS = 0.2;
+  localparam int SHORT_SETTLE_CLOCKS = 5;
+  localparam real SHORT_CLOCK_NS = 13.0;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -28,7 +31,7 @@ module gon_mod_tb #(
   int   macro_pulses;
   int   macro_errors;
 
-  gon_mod #(.SLOT_CLOCKS(SLOT_CLOCKS)) dut (
+  gon_mod #(.SLOT_CLOCKS(SLOT_CLOCKS), .SETTLE_CLOCKS(SETTLE_CLOCKS)) dut (
     .clk(clk),
     .rst_n(rst_n),
     .mode(mode),
@@ -40,8 +43,9 @@ module gon_mod_tb #(
     .band_sel(band_sel)
   );
 
-  gon_macro macro (
+  gon_macro #(.SETTLE_NS(SETTLE_CLOCKS * CLOCK_NS)) macro (
     .ck(ck_pulse),
+    .band(band_sel),
     .pulse(pulse),
     .pulse_count(macro_pulses),
     .error_count(macro_errors)
@@ -72,6 +76,8 @@ module gon_mod_tb #(
   logic    last_mode = 1'bx;
   bit      in_reset = 1'b1;
   int      release_edge = 0;
+  int      band_edge = NEVER;
+  bit      band_counted = 1'b1;
   realtime pulse_rise = -1.0e6;
 
   int ook_symbols = 0;
@@ -88,6 +94,11 @@ module gon_mod_tb #(
   int resets_moved = 0;
   int releases_in_clock = 0;
   int pulses_seen = 0;
+  int band_changes = 0;
+  int band_restarts = 0;
+  int ook_after_band = 0;
+  int ppm_after_band = 0;
+  int resets_unsettled = 0;
 
   task automatic fail(input string what);
     failures++;
@@ -122,6 +133,7 @@ module gon_mod_tb #(
     end
 
     ready_model = !in_reset && edge_index - release_edge > SLOT_CLOCKS &&
+                  edge_index - band_edge > SETTLE_CLOCKS &&
                   edge_index - last_accept >= SYMBOL_CLOCKS;
     busy_model = edge_index - last_accept <= SYMBOL_CLOCKS;
     if (bit_ready !== ready_model)
@@ -138,6 +150,13 @@ module gon_mod_tb #(
         if (!busy_model) begin
           frame_band = band_sel;
           frames++;
+        end
+        if (!band_counted) begin
+          if (mode)
+            ppm_after_band++;
+          else
+            ook_after_band++;
+          band_counted = 1'b1;
         end
         if (last_mode !== 1'bx && mode !== last_mode)
           mode_changes++;
@@ -158,8 +177,14 @@ module gon_mod_tb #(
           expected.push_back(slot);
         end
       end
-      if (!busy_model && !bit_valid)
+      if (!busy_model && !bit_valid && band_in !== band_expected) begin
+        if (edge_index - band_edge <= SETTLE_CLOCKS)
+          band_restarts++;
         band_expected = band_in;
+        band_edge = edge_index;
+        band_changes++;
+        band_counted = 1'b0;
+      end
       expect_high = pulse_due(edge_index);
     end
 
@@ -180,6 +205,7 @@ module gon_mod_tb #(
     expect_high = 1'b0;
     band_expected = 1'b0;
     frame_band = 1'b0;
+    band_edge = NEVER;
   end
 
   // the hold-off counts the clock edges after this one
@@ -204,6 +230,73 @@ module gon_mod_tb #(
       fail("macro pulse in no expected slot");
   end
 
+  // a second gon_mod with a short settling count on a slower clock of its own, so that a hold
+  // fixed at 200 clocks or kept in time instead of edges would show
+  logic short_clk = 1'b0;
+  logic short_rst_n = 1'b0;
+  logic short_band_in = 1'b0;
+  logic short_ready;
+  logic short_ck;
+  logic short_band;
+  int   short_trials = 0;
+  bit   short_done = 1'b0;
+
+  gon_mod #(.SLOT_CLOCKS(SLOT_CLOCKS), .SETTLE_CLOCKS(SHORT_SETTLE_CLOCKS)) short_dut (
+    .clk(short_clk),
+    .rst_n(short_rst_n),
+    .mode(1'b0),
+    .bit_in(1'b0),
+    .bit_valid(1'b0),
+    .band_in(short_band_in),
+    .bit_ready(short_ready),
+    .ck_pulse(short_ck),
+    .band_sel(short_band)
+  );
+
+  always #(SHORT_CLOCK_NS / 2) short_clk = !short_clk;
+
+  // band_in moves one or more times, spacing edges apart, and the edges with bit_ready low after
+  // the last move are counted
+  task automatic short_settle(input int moves, input int spacing);
+    int low;
+
+    for (int move = 0; move < moves; move++) begin
+      if (move > 0)
+        repeat (spacing) @(negedge short_clk);
+      @(negedge short_clk);
+      short_band_in = !short_band_in;
+    end
+
+    @(posedge short_clk);
+    if (short_band === short_band_in)
+      fail("short settling count: band_sel moved before its edge");
+    @(posedge short_clk);
+    if (short_band !== short_band_in)
+      fail("short settling count: band_sel did not follow band_in");
+    low = 0;
+    while (short_ready !== 1'b1 && low <= 2 * SHORT_SETTLE_CLOCKS) begin
+      low++;
+      @(posedge short_clk);
+    end
+    if (low != SHORT_SETTLE_CLOCKS)
+      fail($sformatf("short settling count: bit_ready low for %0d edges, expected %0d", low, SHORT_SETTLE_CLOCKS));
+    short_trials++;
+  endtask
+
+  initial begin : short_stimulus
+    repeat (3) @(negedge short_clk);
+    short_rst_n = 1'b1;
+    repeat (SLOT_CLOCKS + 2) @(negedge short_clk);
+    if (short_ready !== 1'b1)
+      fail("short settling count: bit_ready low after the reset hold-off");
+    short_settle(1, 0);
+    short_settle(1, 0);
+    short_settle(2, 0);
+    short_settle(2, SHORT_SETTLE_CLOCKS - 2);
+    short_settle(3, 1);
+    short_done = 1'b1;
+  end
+
   // stimulus, driven on falling edges
   task automatic send(input logic ppm, input logic data);
     int waited;
@@ -218,9 +311,9 @@ module gon_mod_tb #(
     do begin
       @(posedge clk);
       waited++;
-    end while (bit_ready !== 1'b1 && waited <= SYMBOL_CLOCKS);
+    end while (bit_ready !== 1'b1 && waited <= SYMBOL_CLOCKS + SETTLE_CLOCKS);
     if (bit_ready !== 1'b1)
-      fail("bit held valid for a whole symbol and not taken");
+      fail("bit held valid for a whole symbol and a settling time and not taken");
   endtask
 
   // mode and data are unknown while bit_valid is low, and must not matter
@@ -230,19 +323,46 @@ module gon_mod_tb #(
       bit_valid = 1'b0;
       mode = 1'bx;
       bit_in = 1'bx;
-      if (below(4) == 0)
+      if (below(16) == 0)
         band_in = !band_in;
     end
   endtask
 
+  // band_in is held, so the band settles at the given value
+  task automatic settle_band(input logic band);
+    @(negedge clk);
+    bit_valid = 1'b0;
+    mode = 1'bx;
+    bit_in = 1'bx;
+    band_in = band;
+    repeat (SYMBOL_CLOCKS + SETTLE_CLOCKS + 2) @(negedge clk);
+  endtask
+
+  // a reset clears the settling count with band_sel, so bit_valid is kept low after one that
+  // finds the band moved or still settling
+  function automatic bit band_unsettled();
+    return band_sel !== 1'b0 || edge_index - band_edge < SETTLE_CLOCKS;
+  endfunction
+
+  task automatic wait_out_settling(input bit unsettled);
+    if (unsettled) begin
+      resets_unsettled++;
+      pause(SETTLE_CLOCKS);
+    end
+  endtask
+
   task automatic reset_inside_symbol(input int phase, input int hold);
+    bit unsettled;
+
     @(negedge clk);
     bit_valid = 1'b0;
     repeat (phase) @(negedge clk);
+    unsettled = band_unsettled();
     rst_n = 1'b0;
     resets_in_symbol++;
     repeat (hold) @(negedge clk);
     rst_n = 1'b1;
+    wait_out_settling(unsettled);
   endtask
 
   // rst_n is kept clear of rising clk edges, so that it never races clk in the simulator
@@ -262,17 +382,20 @@ module gon_mod_tb #(
   // a bit is offered across the release, so that any bit taken too soon shows
   task automatic reset_with_bit_offered(input int hold_steps);
     int asserted_edge;
+    bit unsettled;
 
+    unsettled = band_unsettled();
     rst_n = 1'b0;
     resets_off_edge++;
     asserted_edge = edge_index;
     mode = 1'(below(2));
     bit_in = 1'(below(2));
-    bit_valid = 1'b1;
+    bit_valid = !unsettled;
     wait_clear_of_edge(0.5 + 0.1 * hold_steps);
     rst_n = 1'b1;
     if (edge_index == asserted_edge)
       releases_in_clock++;
+    wait_out_settling(unsettled);
   endtask
 
   // a pulse starts, and 2 to 4 ns later rst_n falls inside it
@@ -303,10 +426,11 @@ module gon_mod_tb #(
     logic ppm;
     logic pulse_ppm;
 
+    // band_sel leaves its unknown level at the first reset, which counts as a move
     #1 rst_n = 1'b0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    pause(2);
+    pause(2 + SETTLE_CLOCKS);
 
     // random bits in both modes, with gaps, new frames and resets inside symbols
     ppm = 1'b0;
@@ -350,6 +474,7 @@ module gon_mod_tb #(
     end
 
     // resets inside ook ones and ppm zeros, released before the next edge with a bit offered
+    settle_band(1'b0);
     for (int step = 0; step <= 20; step++)
       reset_in_pulse(step % 2 == 1, step % 2 == 0, PULSE_CLEAR_NS + 0.1 * step, (20 - step) / 2);
 
@@ -357,6 +482,8 @@ module gon_mod_tb #(
     band_in = !band_sel;
     pause(4);
 
+    if (!short_done)
+      fail("short settling count did not finish");
     if (expected.size() != 0)
       fail($sformatf("%0d pulses still expected at the end", expected.size()));
     if (pulses_seen != macro_pulses)
@@ -370,6 +497,13 @@ module gon_mod_tb #(
              resets_off_edge, resets_in_pulse, releases_in_clock);
     $display("resets moved past the first %0.1f ns of a pulse: %0d", PULSE_CLEAR_NS, resets_moved);
     $display("pulses: %0d, of which %0d at the least spacing of %0d clocks", pulses_seen, closest, SLOT_CLOCKS);
+    $display("band changes: %0d, %0d of them inside a settling time, first frames after them: %0d ook, %0d ppm",
+             band_changes, band_restarts, ook_after_band, ppm_after_band);
+    $display("resets with the band moved or settling, followed by %0d clocks with no bit offered: %0d",
+             SETTLE_CLOCKS, resets_unsettled);
+    $display("second gon_mod with SETTLE_CLOCKS %0d on a %0.1f ns clock: %0d band moves counted",
+             SHORT_SETTLE_CLOCKS, SHORT_CLOCK_NS, short_trials);
+    $display("clock edges: %0d", edge_index);
     $display("macro timing errors: %0d", macro_errors);
     $display("failures = %0d", failures + macro_errors);
     $finish;

@@ -5,7 +5,7 @@ module gon_mod_cosim #(
   parameter logic [7:0] BYTE = 8'b1011_0010
 ) (
   input  logic [1:0] drive,
-  output logic [1:0] sense
+  output logic [2:0] sense
 );
 
   logic       clk;
@@ -17,7 +17,7 @@ module gon_mod_cosim #(
   logic [3:0] sent;
 
   assign {clk, rst_n} = drive;
-  assign sense = {ck_pulse, symbol_start};
+  assign sense = {ck_pulse, symbol_start, band_sel};
 
   // ook byte, msb first, then idle
   wire bit_valid = sent < 4'd8;
