@@ -12,7 +12,7 @@ XCORE ck dpin bb vdd 0 gon_core
 VDRAIN d dpin 0
 XBPF d p out vdd 0 gon_bpf
 * band banks; each deck drives band
-XBSW band p out vdd 0 gon_bsw
+XBSW band d p vdd 0 gon_bsw
 CPAD out 0 0.2p
 RANT out 0 50
 

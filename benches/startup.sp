@@ -16,7 +16,7 @@ VCK cksrc 0 PWL(0 0 {ramp+2u+cycle*10u} 0 {ramp+2u+cycle*10u+100p} {vdd})
 RCK cksrc ck 100
 XCORE ck d bb vdd 0 gon_core
 XBPF d p out vdd 0 gon_bpf
-XBSW band p out vdd 0 gon_bsw
+XBSW band d p vdd 0 gon_bsw
 VBAND bandsrc 0 {band*vdd}
 RBAND bandsrc band 100
 CPAD out 0 0.2p

@@ -1,18 +1,18 @@
 .subckt gon_bpf D P OUT VDD VSS
 
 * first resonator, biases the drain at vdd
-XL1 VDD D VSS gon_ind l=500p                                 ; with XL2 0.25 nH, the drain's impedance that holds the ring within the cascode's ratings
-XL2 VDD D VSS gon_ind l=500p                                 ; as XL1
-XC1 D VSS cap_cmim w=37.03u l=37.03u                         ; 2.35 pF at the drain less the driver's 0.32 pF, the wire and the inductors' ends
+XL1 VDD D VSS gon_ind l=600p                                 ; with XL2 0.3 nH, raised from 0.25 for the energy of band 2 within the cascode's ratings (band-2 sweep)
+XL2 VDD D VSS gon_ind l=600p                                 ; as XL1
+XC1 D VSS cap_cmim w=29.79u l=29.79u                         ; resonant with 0.3 nH, band 1 raised 4%, less the drain bank's open residual
 
 * coupling and shunt resonator
-XCS D P cap_cmim w=23.29u l=23.29u                           ; series capacitor of the Norton section, ratio 0.70
+XCS D P cap_cmim w=22.39u l=22.39u                           ; series capacitor of the Norton section, band 1 raised 4%
 XLP P VSS VSS gon_ind l=937p                                 ; 1.18 nH ideal, shortened to offset the Q = 10 losses
-XCP P VSS cap_cmim w=17.46u l=17.46u                         ; Norton section, raised by the losses' correction
+XCP P VSS cap_cmim w=14.43u l=14.43u                         ; Norton section with the losses' correction, less the p bank's open residual
 
 * output section
 XLS P OUT VSS gon_ind l=1090p                                ; series inductor of the Norton section toward the load
-XC2 OUT VSS cap_cmim w=8.61u l=8.61u                         ; last shunt capacitor of 287 fF with the 0.2 pF pad, the wire and the inductor's end
+XC2 OUT VSS cap_cmim w=7.54u l=7.54u                         ; last shunt capacitor with the 0.2 pF pad, the wire and the inductor's end, band 1 raised 4%
 
 * wire loads
 XCWD D VSS cparasitic c=20f                                  ; driver to the inductors and XC1

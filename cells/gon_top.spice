@@ -1,5 +1,5 @@
 .subckt gon_top CK BAND OUT VDD VSS
 Xcore CK D BB VDD VSS gon_core
 Xbpf D P OUT VDD VSS gon_bpf
-Xbsw BAND P OUT VDD VSS gon_bsw
+Xbsw BAND D P VDD VSS gon_bsw
 .ends gon_top

@@ -7,9 +7,10 @@ VSUP sup 0 {vdd}
 RSUP sup bond 1
 LSUP bond vdd 1n
 XBPF d p out vdd 0 gon_bpf
-XBSW band p out vdd 0 gon_bsw
+XBSW band d p vdd 0 gon_bsw
 VBAND bandsrc 0 {band*vdd}
 RBAND bandsrc band 100
+.csparam bandc={band}
 CPAD out 0 0.2p
 RANT out 0 50
 
@@ -18,6 +19,7 @@ IDRAIN 0 d DC 0 AC 1
 
 .control
 set num_threads=1
+echo "band = $&bandc"
 op
 ac lin 2000 10meg 20g
 set wr_singlescale
