@@ -5,7 +5,7 @@ CORE := signoff/gon_core.toml
 VENV := build/venv
 SIM := build/signoff/gonatra.sim.pulse/spec/pulse/tt
 
-.PHONY: test unit layout signoff pulse rtl flow model datasheet sizing sweeps crossings clean
+.PHONY: test unit layout signoff pulse rtl flow model datasheet sizing sweeps crossings band2-sweep clean
 
 test: unit layout signoff
 
@@ -52,6 +52,11 @@ sizing:
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# band 2's banks from pulse runs at tt, ss_hot and ff_hot on the filter before band 2
+CURRENTS ?= build/band1/spec
+band2-sweep:
+	$(PYTHON) sizing/band2.py --run $(CURRENTS)
 
 sweeps:
 	$(PYTHON) sizing/tau_sweep.py

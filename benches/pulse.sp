@@ -39,6 +39,39 @@ echo "vd_max_v = $&vd_max"
 echo "vd_node_v = $&vd_node"
 echo "vdg_max_v = $&vdg_max"
 
+* bank switches: plates against the switch gate, and the plates' junctions
+meas tran xd_rest find v(xbsw.xd) at=1n
+meas tran xp_rest find v(xbsw.xp) at=1n
+echo "bank_plate_rest_d_v = $&xd_rest"
+echo "bank_plate_rest_p_v = $&xp_rest"
+meas tran gate_max max v(xbsw.gate)
+meas tran gate_min min v(xbsw.gate)
+let gate_bounce_mv = (gate_max - gate_min)*1e3
+echo "bank_gate_bounce_mv = $&gate_bounce_mv"
+meas tran xd_max max v(xbsw.xd)
+meas tran xp_max max v(xbsw.xp)
+meas tran xd_min min v(xbsw.xd)
+meas tran xp_min min v(xbsw.xp)
+let dg_d = abs(v(xbsw.xd) - v(xbsw.gate))
+let dg_p = abs(v(xbsw.xp) - v(xbsw.gate))
+meas tran dg_d_max max dg_d
+meas tran dg_p_max max dg_p
+let bank_vds_max = max(max(xd_max, xp_max), -min(xd_min, xp_min))
+let bank_vdg_max = max(dg_d_max, dg_p_max)
+let bank_plate_min = min(xd_min, xp_min)
+echo "bank_vds_max_v = $&bank_vds_max"
+echo "bank_vdg_max_v = $&bank_vdg_max"
+echo "bank_plate_min_v = $&bank_plate_min"
+echo "bank_plate_max_v = $&bank_vds_max"
+
+* supply at the macro's pin through the feed
+meas tran vdd_low min v(vdd)
+meas tran vdd_high max v(vdd)
+let vdd_dip_mv = (vddc - vdd_low)*1e3
+let vdd_ring_mv = (vdd_high - vddc)*1e3
+echo "vdd_dip_mv = $&vdd_dip_mv"
+echo "vdd_ring_mv = $&vdd_ring_mv"
+
 * rail margin: ckd's rise after both gated rails last stood outside 5% of their rails
 let up = 0.95*vddc
 let down = 0.05*vddc

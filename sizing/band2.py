@@ -16,12 +16,12 @@ GENERATOR = "sizing/band2.py"
 SWITCH = "sg13_lv_nmos"
 SWITCH_L_UM = 0.13
 FOLLOWER = "sg13_hv_nmos"
-FOLLOWER_W_UM = 0.15
-FOLLOWER_L_UM = 1.0
+FOLLOWER_W_UM = 0.5
+FOLLOWER_L_UM = 0.5
 F_SWITCH = 5e9
 
-# the filter as drawn in the band-1 leaf, in fF and nH; the bank's residual comes off the fixed
-# capacitors at its node, so band 1's totals stay where they are
+# the band-1 filter before band 2 (as at 83a2044), whose drain currents the sweep reads; a bank's
+# open residual comes off the fixed capacitors at its node, so band 1's totals stay where they are
 C1_UM = 37.03
 CS_UM = 23.29
 CP_UM = 17.46
@@ -56,22 +56,24 @@ POINTS = 1 << 14
 F_MAX = 40e9
 
 # targets of band 2
-VPP_MIN = 0.77
+VPP_MIN = 0.80
 EP_MIN_PJ = 0.4
 F_LO_MIN = 3.3e9
 WIDTH_MIN = 2.3e9
-RESIDUAL_MAX = 0.6
-BAND_GAP = 1.0e9
 WIDTH_MAX_UM = 900.0
 VPP1_MIN = 0.80
 F_HI_MAX = 10.3e9
 DRAIN_MAX = 2.8
-SHARE = 0.2
+SHARES = {"d": 0.3, "p": 0.25, "out": 0.25}
 SCALES = (1.0, 1.02, 1.04, 1.06)
 L_DRAINS = (0.55, 0.6, 0.65)
-BANKS_D = np.arange(0.0, 1.21e-12, 0.1e-12)
-BANKS_P = np.arange(0.0, 1.01e-12, 0.1e-12)
+BANKS_D = np.arange(0.0, 1.01e-12, 0.1e-12)
+BANKS_P = np.arange(0.0, 0.81e-12, 0.05e-12)
 BANKS_OUT = (0.0, 0.1e-12)
+
+# the set drawn in the leaves. The linear filter reads band 2 about 7% above the transistor runs at
+# ss_hot (a set at 0.80 V here gave 0.74 V there), so the set keeps 0.83 V here for 0.78 V there.
+CHOSEN = (1.04, 0.6, {"d": 0.6e-12, "p": 0.45e-12})
 
 
 def mim(side_um, factor=1.0):
@@ -264,14 +266,38 @@ def holds_band1(band1):
                and drain <= DRAIN_MAX for fig, drain in band1.values())
 
 
+def sets(switches):
+    for scale, l_drain in itertools.product(SCALES, L_DRAINS):
+        base = as_built(scale, l_drain)
+        if base["c_d"] < mim(CMIM_MIN_UM) or base["c_out"] < mim(CMIM_MIN_UM):
+            continue
+        for bank_d, bank_p, bank_out in itertools.product(BANKS_D, BANKS_P, BANKS_OUT):
+            banks = {node: (c_bank, width_for(c_bank, SHARES[node], switches["ss_hot"]))
+                     for node, c_bank in (("d", bank_d), ("p", bank_p), ("out", bank_out)) if c_bank > 0}
+            if not banks or sum(width for _, width in banks.values()) > WIDTH_MAX_UM:
+                continue
+            design = with_banks(banks, switches["tt"], scale, l_drain)
+            if design is not None:
+                yield scale, l_drain, banks, design
+
+
+def holds_band2(band2):
+    return all(fig.vpp >= VPP_MIN and fig.ep_pj >= EP_MIN_PJ and fig.f_lo_ghz * 1e9 >= F_LO_MIN
+               and fig.bw_ghz * 1e9 >= WIDTH_MIN and drain <= DRAIN_MAX for fig, drain in band2.values())
+
+
+def summary(results):
+    return " ".join(f"{name} {fig.vpp:.3f} V {fig.ep_pj:.3f} pJ {fig.f_lo_ghz:.2f}-{fig.f_hi_ghz:.2f} GHz "
+                    f"drain {drain:.2f} V" for name, (fig, drain) in results.items())
+
+
 def main():
     parser = argparse.ArgumentParser(description="band-2 banks from the drain currents of pulse runs")
-    parser.add_argument("--run", default="build/signoff/gonatra/spec",
-                        help="a sign-off run's spec folder, holding pulse/CORNER/pulse.dat")
-    parser.add_argument("--corners", default="tt,ss_hot,ff_hot")
+    parser.add_argument("--run", required=True,
+                        help="spec folder of a pulse run on the filter before band 2, holding pulse/CORNER/pulse.dat")
     args = parser.parse_args()
 
-    names = args.corners.split(",")
+    names = ["tt", "ss_hot", "ff_hot"]
     switches = {name: switch_data(common.CORNER[name]) for name in names}
     currents = {}
     for name in names:
@@ -279,69 +305,61 @@ def main():
         if not path.exists():
             sys.exit(f"no drain current at {path}: run the pulse bench at {name} first")
         currents[name] = Current(path, common.CORNER[name])
+    for name, switch in switches.items():
+        print(f"{name}: switch {switch['ron_ohm_um']:.0f} ohm um, {switch['coff_f_per_um'] * 1e15:.3f} fF/um "
+              f"open at {switch['level_v']:.3f} V, {switch['leak_a_per_um'] * 1e9:.3f} nA/um")
 
-    reference = as_built()
+    # the source inside the pin, from the filter that made the currents
     sources = {}
     for name, current in currents.items():
-        z_drain, _ = network(current.freq[current.band], common.CORNER[name], reference,
-                             switches[name], 1)
+        z_drain, _ = network(current.freq[current.band], common.CORNER[name], as_built(), switches[name], 1)
         full = np.zeros_like(current.freq, dtype=complex)
         full[current.band] = z_drain
         sources[name] = current.drive(full)
-
-    for name, switch in switches.items():
-        print(f"{name}: switch {switch['ron_ohm_um']:.0f} ohm um, "
-              f"{switch['coff_f_per_um'] * 1e15:.3f} fF/um open at {switch['level_v']:.3f} V, "
-              f"{switch['leak_a_per_um'] * 1e9:.3f} nA/um")
-    built = evaluate(reference, currents, sources, switches, 1)
-    for name, (figures, drain_max) in built.items():
-        print(f"as built {name}: {figures.vpp:.3f} Vpp {figures.ep_pj:.3f} pJ "
-              f"{figures.f_lo_ghz:.2f} to {figures.f_hi_ghz:.2f} GHz, drain {drain_max:.3f} V")
+    print("as built: " + summary(evaluate(as_built(), currents, sources, switches, 1)))
 
     rows = []
-    for scale, l_drain in itertools.product(SCALES, L_DRAINS):
-        base = as_built(scale, l_drain)
-        if base["c_d"] < mim(CMIM_MIN_UM) or base["c_out"] < mim(CMIM_MIN_UM):
+    held = {}
+    for scale, l_drain, banks, design in sets(switches):
+        key = (scale, l_drain)
+        if key not in held:
+            band1 = evaluate(as_built(scale, l_drain), currents, sources, switches, 1)
+            held[key] = band1 if band1 is not None and holds_band1(band1) else None
+        if held[key] is None:
             continue
-        band1 = evaluate(base, currents, sources, switches, 1)
-        if band1 is None or not holds_band1(band1):
+        band2 = evaluate(design, currents, sources, switches, 2)
+        if band2 is None or not holds_band2(band2):
             continue
-        print(f"band 1 at scale {scale:g}, {l_drain:g} nH: " + " ".join(
-            f"{name} {fig.vpp:.2f} {fig.f_lo_ghz:.2f}-{fig.f_hi_ghz:.2f} d {drain:.2f}"
-            for name, (fig, drain) in band1.items()), flush=True)
-        for bank_d, bank_p, bank_out in itertools.product(BANKS_D, BANKS_P, BANKS_OUT):
-            banks = {}
-            for node, c_bank in (("d", bank_d), ("p", bank_p), ("out", bank_out)):
-                if c_bank > 0:
-                    banks[node] = (c_bank, width_for(c_bank, SHARE, switches["ss_hot"]))
-            if not banks:
-                continue
-            design = with_banks(banks, switches["tt"], scale, l_drain)
-            if design is None:
-                continue
-            band2 = evaluate(design, currents, sources, switches, 2)
-            if band2 is None:
-                continue
-            rows.append((scale, l_drain, banks, design, band1, band2))
+        gap = held[key]["tt"][0].f_hi_ghz - band2["tt"][0].f_hi_ghz
+        rows.append([f"{scale:g}", f"{l_drain:g}"]
+                    + [f"{banks.get(node, (0.0, 0.0))[0] * 1e15:.0f}" for node in ("d", "p", "out")]
+                    + [f"{sum(width for _, width in banks.values()):.0f}", f"{gap:.2f}"]
+                    + [f"{held[key][name][0].vpp:.3f}" for name in names]
+                    + [f"{band2[name][0].vpp:.3f}" for name in names]
+                    + [f"{band2[name][0].f_lo_ghz:.2f}" for name in names]
+                    + [f"{band2[name][0].f_hi_ghz:.2f}" for name in names]
+                    + [f"{band2['ff_hot'][1]:.2f}"])
+    rows.sort(key=lambda row: float(row[16]))
+    columns = (["scale", "l_drain_nh", "bank_d_ff", "bank_p_ff", "bank_out_ff", "switch_um", "gap_ghz"]
+               + [f"vpp1_{name}" for name in names] + [f"vpp2_{name}" for name in names]
+               + [f"f_lo2_{name}" for name in names] + [f"f_hi2_{name}" for name in names] + ["drain2_ff_hot"])
+    common.write_csv(common.TABLES / "band2.csv", GENERATOR, columns, rows,
+                     note=(f"linear filter on the drain currents of pulse runs on the filter before band 2 ({args.run}); sets that hold band 2 "
+                           f"(at least {VPP_MIN} Vpp and {EP_MIN_PJ} pJ, lower edge at least {F_LO_MIN / 1e9} GHz, "
+                           f"width at least {WIDTH_MIN / 1e9} GHz, drain at most {DRAIN_MAX} V) with band 1 "
+                           f"holding (at least {VPP1_MIN} Vpp, drain at most {DRAIN_MAX} V), lowest band 2 first; "
+                           f"open residuals {SHARES['d']} of the bank at d, {SHARES['p']} at p and out"))
+    print(f"{len(rows)} sets hold both bands, table in {common.TABLES / 'band2.csv'}")
 
-    def holds(band2):
-        return all(fig.vpp >= VPP_MIN and fig.ep_pj >= EP_MIN_PJ and fig.f_lo_ghz * 1e9 >= F_LO_MIN
-                   and fig.bw_ghz * 1e9 >= WIDTH_MIN and drain <= DRAIN_MAX
-                   for fig, drain in band2.values())
-
-    good = [row for row in rows if holds(row[5])]
-    good.sort(key=lambda row: row[5]["tt"][0].f_hi_ghz - row[4]["tt"][0].f_hi_ghz)
-    for scale, l_drain, banks, design, band1, band2 in good[:40]:
-        print(f"{scale:g} {l_drain:g} gap {band1['tt'][0].f_hi_ghz - band2['tt'][0].f_hi_ghz:.2f}", end=" ")
-        text = " ".join(f"{node} {c * 1e15:.0f} fF {w:.0f} um" for node, (c, w) in banks.items())
-        text += f" drain {band2['ff_hot'][1]:.2f}"
-        banks_in_b1 = evaluate(design, currents, sources, switches, 1)
-        band1 = banks_in_b1 if banks_in_b1 is not None else band1
-        print(text, " | ", " ".join(
-            f"{name} {fig.vpp:.2f} {fig.f_lo_ghz:.2f}-{fig.f_hi_ghz:.2f}" for name, (fig, _) in band2.items()),
-            " | b1 ", " ".join(f"{name} {fig.vpp:.2f} {fig.f_lo_ghz:.2f}-{fig.f_hi_ghz:.2f}"
-                               for name, (fig, _) in band1.items()))
-    print(f"{len(good)} of {len(rows)} sets hold band 2")
+    scale, l_drain, banks = CHOSEN
+    banks = {node: (c_bank, width_for(c_bank, SHARES[node], switches["ss_hot"])) for node, c_bank in banks.items()}
+    design = with_banks(banks, switches["tt"], scale, l_drain)
+    print(f"chosen: band 1 raised {scale:g}, {l_drain:g} nH at the drain, " + ", ".join(
+        f"bank at {node} {c_bank * 1e15:.0f} fF on {width:.0f} um" for node, (c_bank, width) in banks.items()))
+    print("  capacitors: " + ", ".join(f"{key} {value * 1e15:.1f} fF ({mim_side(value):.2f} um)"
+                                       for key, value in design.items() if key.startswith("c_")))
+    print("  band 1: " + summary(evaluate(design, currents, sources, switches, 1)))
+    print("  band 2: " + summary(evaluate(design, currents, sources, switches, 2)))
 
 
 if __name__ == "__main__":
