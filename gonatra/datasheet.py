@@ -40,8 +40,9 @@ MACRO_ROWS = (
 
 # figure of the model bench, label, format
 MODEL_FIGURES = (
-    ("tau_ps", "Rectangle width tau (ps)", "{:.1f}"),
-    ("amplitude_v", "Rectangle amplitude B (V)", "{:.2f}"),
+    ("tau_ps", "Trapezoid width at half height tau (ps)", "{:.1f}"),
+    ("edge_ps", "Trapezoid edge t_e, 10 to 90% (ps)", "{:.1f}"),
+    ("current_ma", "Trapezoid height I (mA)", "{:.1f}"),
     ("ep_pj", "E_P, model (pJ)", "{:.2f}"),
     ("transistor_ep_pj", "E_P, transistors in the same bench (pJ)", "{:.2f}"),
     ("ep_err_pct", "E_P error (%)", "{:.1f}"),
@@ -218,7 +219,7 @@ def results(spec, run):
             record = records[corner]
             freq = np.array(record["freq"])
             z21 = np.array(record["z21_real"]) + 1j * np.array(record["z21_imag"])
-            pulse = model.Rectangle(record["tau"], record["amplitude"])
+            pulse = model.Trapezoid(record["tau"], record["edge"], record["current"])
             short, long = model.width_spread(freq, pulse, z21, sigma * 1e-12)
             spread.append((short, long))
         lines.append([f"E_P at tau - 3 sigma and tau + 3 sigma, sigma {sigma:.2f} ps (pJ)"]

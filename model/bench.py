@@ -21,6 +21,10 @@ RUNS = {
 }
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+PARAMETER = re.compile(r"^\s*\.param\b", re.IGNORECASE)
+END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
+BANDS = (0, 1)
+ECHOES_BAND = ("pulse", "filter")
 PRF = 1e6
 
 
@@ -44,9 +48,16 @@ def expand(path, root):
     return lines
 
 
-def compose(source, header, netlist, root=ROOT):
+def compose(source, header, netlist, band=0, root=ROOT):
     title, *body = expand(source, root)
-    text = "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+    while body and not body[-1].strip():
+        body.pop()
+    if body and END.match(body[-1]):
+        body.pop()
+
+    # the last .param wins, so the corner's parameters and the band follow the deck's own defaults
+    corner = [line for line in Path(header).read_text().splitlines() if PARAMETER.match(line)]
+    text = "\n".join([title, f".include {header}", f".include {netlist}", *body, *corner, f".param band={band}", ".end"]) + "\n"
 
     # the extracted core is flat, with its inner nets named block_net
     if not re.search(r"^\s*\.subckt\s+gon_pgctl\b", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE):
@@ -54,10 +65,27 @@ def compose(source, header, netlist, root=ROOT):
     return text
 
 
-def simulate(name, directory, header, netlist):
+def signoff_band(environment):
+    text = environment.get("SIGNOFF_BAND", "").strip() or "0"
+    try:
+        band = float(text)
+    except ValueError:
+        band = None
+    if band not in BANDS:
+        raise RunError(f"SIGNOFF_BAND is {text}, not one of the bands {', '.join(map(str, BANDS))}")
+    return int(band)
+
+
+def check_band(figures, band, run):
+    echoed = figure(figures, "band", run)
+    if echoed != band:
+        raise RunError(f"the {run} run simulated band {echoed:g}, but SIGNOFF_BAND asks for band {band}")
+
+
+def simulate(name, directory, header, netlist, band):
     deck = directory / f"{name}.sp"
     log = directory / f"{name}.log"
-    deck.write_text(compose(RUNS[name], header, netlist))
+    deck.write_text(compose(RUNS[name], header, netlist, band))
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
@@ -98,7 +126,12 @@ def main(argv=None):
         return 2
 
     try:
-        results = {name: simulate(name, directory, header, netlist) for name in RUNS}
+        band = signoff_band(os.environ)
+        results = {}
+        for name in RUNS:
+            results[name] = simulate(name, directory, header, netlist, band)
+            if name in ECHOES_BAND:
+                check_band(results[name], band, name)
 
         # transistors
         time, columns = read_waveforms(directory / "pulse.dat")
@@ -113,7 +146,7 @@ def main(argv=None):
         z21 = vectors["v(out)"]
         pulse_freq, pulse_density = spectrum(time, out)
         inside = (pulse_freq > 0) & (pulse_freq <= freq[-1])
-        pulse = model.rectangle(time, current)
+        pulse = model.trapezoid(time, current)
         prediction = model.predict(freq, pulse, z21)
         low, high = model.width_spread(freq, pulse, z21, arguments.sigma_ps * 1e-12)
         p0 = figure(results["standby"], "p0_uw", "standby") * 1e-6
@@ -122,7 +155,7 @@ def main(argv=None):
         density = model.spectrum(freq, pulse, z21)
         rates = {mode: model.highest_rate(freq, density, mode) for mode in ("ook", "ppm")}
 
-        # the same streams from the transistors' own pulse, which the rectangle's spectrum undercuts
+        # the same streams from the transistors' own pulse
         measured = {mode: model.highest_rate(pulse_freq[inside], pulse_density[inside], mode) for mode in rates}
     except (OSError, RunError, WaveformError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -130,7 +163,8 @@ def main(argv=None):
 
     figures = {
         "tau_ps": pulse.tau * 1e12,
-        "amplitude_v": pulse.amplitude,
+        "edge_ps": pulse.edge * 1e12,
+        "current_ma": pulse.current * 1e3,
         **prediction._asdict(),
         "transistor_ep_pj": transistors.ep_pj,
         "ep_err_pct": abs(prediction.ep_pj - transistors.ep_pj) / transistors.ep_pj * 100,
@@ -154,12 +188,14 @@ def main(argv=None):
     # arrays for the datasheet's plots
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "band": band,
         "figures": figures,
         "freq": freq.tolist(),
         "z21_real": z21.real.tolist(),
         "z21_imag": z21.imag.tolist(),
         "tau": pulse.tau,
-        "amplitude": pulse.amplitude,
+        "edge": pulse.edge,
+        "current": pulse.current,
         "density": np.abs(density).tolist(),
         "mask_dbm_mhz": model.fcc_mask(freq).tolist(),
         "stream_dbm_mhz": {

@@ -29,9 +29,10 @@ class ModelError(ValueError):
     pass
 
 
-class Rectangle(NamedTuple):
+class Trapezoid(NamedTuple):
     tau: float
-    amplitude: float
+    edge: float
+    current: float
 
 
 class Prediction(NamedTuple):
@@ -73,22 +74,44 @@ def read_ac(path):
 
 # pulse
 
-def rectangle(time, current):
-    # equal-energy rectangle: the charge and the integral of i squared are kept
+def level_crossing(time, current, peak, level, step):
+    # first crossing of the level walking from the peak, interpolated between samples
+    index = peak
+    while 0 <= index + step < len(current) and current[index + step] > level:
+        index += step
+    outside = index + step
+    if not 0 <= outside < len(current):
+        raise ModelError("the drain current pulse runs off the end of its record")
+    share = (current[index] - level) / (current[index] - current[outside])
+    return time[index] + share * (time[outside] - time[index])
+
+
+def trapezoid(time, current):
+    # width at half height, mean of the two 10 to 90% edges, and the height that keeps the charge
     time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
     if time.shape != current.shape or len(time) < 2 or np.any(np.diff(time) <= 0):
         raise ModelError("the drain current needs a time column that runs forward")
+    if not np.isfinite(current).all():
+        raise ModelError("the drain current holds a value that is not finite")
     charge = np.trapezoid(current, time)
-    square = np.trapezoid(current**2, time)
-    if not charge > 0 or not square > 0:
+    peak = int(np.argmax(current))
+    if not charge > 0 or not current[peak] > 0:
         raise ModelError("the drain current carries no charge into the driver")
-    tau = charge**2 / square
-    return Rectangle(tau=tau, amplitude=LOAD_OHMS * charge / tau)
+
+    def crossing(share, step):
+        return level_crossing(time, current, peak, share * current[peak], step)
+
+    # the 10 to 90% time stands as the ramp itself; t_e/0.8, the ramp of a linear edge, put E_P
+    # 12 to 24% low on the corners' currents, whose edges are rounded
+    tau = crossing(0.5, 1) - crossing(0.5, -1)
+    rise = crossing(0.9, -1) - crossing(0.1, -1)
+    fall = crossing(0.1, 1) - crossing(0.9, 1)
+    return Trapezoid(tau=tau, edge=(rise + fall) / 2, current=charge / tau)
 
 
 def spectrum(freq, pulse, z21):
-    # S(f) = B tau sinc(pi tau f) H(f)/sqrt(l), with H/sqrt(l) = Z21/50 ohm
-    return pulse.amplitude * pulse.tau * np.sinc(pulse.tau * freq) * z21 / LOAD_OHMS
+    # S(f) = I tau sinc(pi tau f) sinc(pi t_e f) Z21(f)
+    return pulse.current * pulse.tau * np.sinc(pulse.tau * freq) * np.sinc(pulse.edge * freq) * z21
 
 
 def pulse_energy(freq, density):

@@ -109,7 +109,7 @@ That crossing is now a fifth sign-off corner, ss_hot_bcs, so every row holds it.
 ## Model pulse energy short at the slow corners
 
 The model's equal-energy rectangle of the drain current, put through the filter's Z21, gave E_P
-well under the transistors' E_P at the slow corners. The three recorded attempts, each run through
+well under the transistors' E_P at the slow corners. The first three attempts, each run through
 the model bench's own decks on the extracted core:
 
 | Attempt | Rectangle and filter | tt | ss_hot | ss_cold | ff_hot | ss_hot_bcs |
@@ -122,11 +122,39 @@ The cause is the rectangle itself. The same currents' own spectra, put through t
 the transistors' E_P within 1.5% at tt, ss_hot and ff_hot (attempts 1 and 2 alike), so the filter
 run and the energy sum hold. The drain current has edges of 40 to 50 ps at the slow corners, and
 its equal-energy rectangle is 108 to 116 ps wide there, so the rectangle's first null (8.6 to 9.2
-GHz) lies at the top of the band, where the real current's spectrum has none. The model keeps
-attempt 2, which leaves out the linearised drain capacitance. model_agreement stays unmet at the
-three slow corners, with 34.1% at ss_hot_bcs as its best figure. A shorter drain current at the slow
-corners would move the null out of the band, but that is a
-change of the edge combiner, not of the model.
+GHz) lies at the top of the band, where the real current's spectrum has none.
+
+The fourth attempt, which the model keeps, replaces the rectangle by a trapezoid of the pin
+current. Its width at half height tau and its edge t_e, the mean of the 10 to 90% rise and fall
+times, are read from the pulse run, and its height I = Q/tau keeps the pulse's charge Q, so
+
+    S(f) = I tau sinc(pi tau f) sinc(pi t_e f) Z21(f).
+
+The width at half height is 77 to 99 ps, so the width's first null moves above the band (10.1 to 13
+GHz), and the edge's own sinc gives the roll-off at the top of the band that the real current's
+rounded edges give it. The ramp is t_e itself. A linear ramp of the same 10 to 90% time would be
+t_e/0.8 long, but on the same runs that gives E_P 12 to 24% low, and a height at the peak current in
+place of Q/tau gives it 8 to 30% high. The figures below are from the model bench on the extracted
+core, band 1 with BAND low and band 2 with BAND high. tt, ff_hot and ss_hot_bcs were run with the
+cells of commit 943019a, ss_hot and ss_cold with the stronger bank gate drive of commit 2394c12.
+Attempt 2's rectangle is recomputed from the same runs for comparison.
+
+| Band | Figure | tt | ss_hot | ss_cold | ff_hot | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| 1 | tau, t_e (ps) | 83.0, 46.2 | 96.6, 47.8 | no operating point | 77.2, 44.2 | 89.7, 45.1 |
+| 1 | E_P, model and transistors (pJ) | 1.425, 1.559 | 0.540, 0.546 | no operating point | 2.027, 2.101 | 0.507, 0.512 |
+| 1 | attempt 4, trapezoid | -8.6% | -1.1% | no operating point | -3.5% | -0.9% |
+| 1 | attempt 2 on the same runs | -13.1% | -31.5% | no operating point | -0.1% | -32.1% |
+| 2 | tau, t_e (ps) | 84.5, 48.3 | 98.8, 48.7 | 96.8, 48.8 | 78.4, 47.3 | 92.5, 46.0 |
+| 2 | E_P, model and transistors (pJ) | 1.228, 1.291 | 0.462, 0.457 | 0.541, 0.548 | 1.750, 1.773 | 0.449, 0.448 |
+| 2 | attempt 4, trapezoid | -4.9% | +1.2% | -1.2% | -1.3% | +0.3% |
+| 2 | attempt 2 on the same runs | -6.0% | -23.6% | -19.7% | +6.6% | -24.1% |
+
+model_agreement and band2_model_agreement are met wherever the bench ran. At ss_cold in band 1 the
+pulse run lost its DC operating point (gmin and source stepping failed, and ngspice fell back to a
+transient one), which the model bench refuses, so that corner has no figure yet. The sign-off pulse
+bench fails there in the same way with the cells of commit 2394c12. Outside CI, at ff, 85 C and 1.08
+V the model gives -7.6% in band 1 and -4.1% in band 2, and at tt and -20 C -8.5% and -5.3%.
 
 ## Netlist and deck slips
 
