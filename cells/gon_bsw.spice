@@ -10,10 +10,12 @@ XCG gate VSS cap_cmim w=26u l=26u                           ; 1 pF against the s
 * bank at d
 XCBD D xd cap_cmim w=19.95u l=19.95u                         ; 0.6 pF of band 2 at the drain (band-2 sweep)
 XMSD xd gate VSS VSS sg13_lv_nmos w=387u l=0.13u ng=78       ; open residual 0.3 of the bank, q about 40 at 5 GHz, ss_hot
-XMBD VDD bandb xd VSS sg13_hv_nmos w=0.5u l=0.5u ng=1         ; plate bias about 0.6 V, a follower that band turns off
+XMBD VDD bandb xd VSS sg13_hv_nmos w=0.5u l=0.5u ng=1         ; plate bias, a follower that band turns off
+XMDD xd xd VSS VSS sg13_hv_nmos w=0.15u l=2u ng=1            ; against the follower, 0.44 to 0.66 V over the corners, and 20 pA at ss_cold so the plate has a dc path
 
 * bank at p
 XCBP P xp cap_cmim w=17.27u l=17.27u                         ; 0.45 pF of band 2 at p (band-2 sweep)
 XMSP xp gate VSS VSS sg13_lv_nmos w=226u l=0.13u ng=46       ; open residual 0.25 of the bank
 XMBP VDD bandb xp VSS sg13_hv_nmos w=0.5u l=0.5u ng=1         ; plate bias, as at d
+XMDP xp xp VSS VSS sg13_hv_nmos w=0.15u l=2u ng=1            ; as at d
 .ends gon_bsw
