@@ -156,6 +156,44 @@ transient one), which the model bench refuses, so that corner has no figure yet.
 bench fails there in the same way with the cells of commit 2394c12. Outside CI, at ff, 85 C and 1.08
 V the model gives -7.6% in band 1 and -4.1% in band 2, and at tt and -20 C -8.5% and -5.3%.
 
+## Band 2 out of reach with banks at P and OUT alone
+
+The band-2 sweep (sizing/band2.py) first switched capacitance into P and OUT only, with the drain
+resonator as built. Its linear filter on the drain currents of the CI pulse runs moved the upper
+-10 dB edge from 8.18 to about 7.4 GHz at tt, and the lower edge not at all (3.8 to 3.9 GHz),
+because the drain resonator and the current's spectrum set it. Band 2 then lay less than 1 GHz
+under band 1. The sweep was widened to a bank at D and to drain inductors of 0.55 to 0.65 nH each,
+with band 1 moved up by 0 to 6%. A bank at D fits because the kit's sg13_lv switch is better than
+the plan's estimate: 866 ohm um on and 0.66 fF/um open at ss_hot (0.58 ps), so a switch whose open
+residual is 0.3 of its bank still has a Q of about 40 at 5 GHz. The set drawn has 0.6 nH inductors
+at D, band 1 raised 4%, 0.6 pF at D and 0.45 pF at P.
+
+## Band 2 under 0.75 Vpp at ss_hot on the first set
+
+The first set from the sweep (0.8 pF at D, 0.55 pF at P) read 0.80 Vpp at ss_hot in the linear
+filter and gave 0.737 Vpp in the pulse bench on the extracted core, with band 2 at 3.57 to 7.25
+GHz at tt. The linear filter drives the banks with the current of the band-1 filter, and the drain
+current falls when the drain's impedance changes, so it reads band 2 about 7% high. The set drawn
+has smaller banks (0.6 and 0.45 pF), 0.83 Vpp in the linear filter, and gave 0.779 Vpp at ss_hot
+with band 2 at 3.61 to 7.50 GHz at tt, 1.3 GHz under band 1's upper edge.
+
+## Bank plates without a DC path at ss_cold
+
+With each open plate held only by its follower, the pulse bench's operating point failed at ss_cold
+(gmin and source stepping), first in band 2 and, once the switch-gate inverter was widened, in band
+1 too. At -20 C the follower and the open switch carry femtoamperes, so the plate had no DC level
+of its own. With the plates tied to an ideal 0.5 V source the solve converged, which placed the
+fault there. An sg13_hv diode (0.15 um by 2 um) from each plate to VSS now stands against the
+follower. It holds the plate at 0.44 to 0.66 V over the corners and carries about 20 pA at ss_cold
+and 11 nA at tt with the drain bank's switch.
+
+## Planted output-capacitor slip caught no more
+
+With the drain inductors at 0.6 nH and band 1 at 0.95 Vpp at ss_hot, the planted slip of the last
+shunt capacitor (ten times its area) left 0.737 Vpp at ss_hot, so pulse_vpp no longer failed under
+it. The planted circuit fault is now a slipped decimal point in the series inductor toward the load
+(10.9 nH for 1090 pH), which gave 0.345 Vpp at tt and moves the model's E_P as well.
+
 ## Netlist and deck slips
 
 - A comment after a device on the same line started with `*`, which ngspice does not take as a
