@@ -230,6 +230,90 @@ P(PRF) line and efficiency, the refusal of failed or garbled block runs, the 10 
 late pulse followed by an early one, and the flow script's refusal of a failed step or an
 unparsed figure.
 
+Review of the drawn core, the model and the second band
+--------------------------------------------------------
+
+The faults below were found in the runs of the drawn core's extraction, in the model's figures at
+every corner, and in the plan for the second band before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - After the switches open, their turn-off charge leaves VDDV above VDD and VSSV below VSS,
+       and the weak keepers take microseconds to bring them back.
+     - risk to the idle levels and standby power
+     - Stronger keepers in gon_psw return both rails within 10 ns. The change is in progress at
+       this revision.
+     - vddv_off, vssv_off (standby bench)
+   * - 24
+     - The model's equal-energy rectangle of the drain current put its first null at the top of the
+       band at the slow corners, and its E_P was 28 to 34% low there.
+     - breaks model agreement
+     - The model takes a trapezoid of the drain current, with its width at half height, its 10 to
+       90% edge and a height that keeps the charge.
+     - model_agreement, band2_model_agreement at every corner
+   * - 25
+     - The standby bench lost its DC operating point at tt and -20 C, a crossing that the sign-off
+       corners do not hold.
+     - a bench that cannot run at a crossing
+     - tt_cold and ff_cold were added to the crossings run, which runs the standby and model
+       benches there in both bands, and a lost operating point fails that run.
+     - ``make crossings`` (standby and model at tt_cold, ff_cold)
+   * - 26
+     - The planned band 2 of 3.3 to 5.9 GHz cannot hold 0.7 Vpp at ss_hot with 0.25 nH at D.
+     - breaks band-2 amplitude
+     - The banks and the drain inductors were chosen by the band-2 sweep on the drain currents of
+       pulse runs. The drain inductors are 0.6 nH each (0.3 nH at D), band 1 was raised about 4%,
+       and band 2 runs about 3.6 to 7.5 GHz at tt. A bank at D is needed, because banks at P and
+       OUT alone moved only the upper edge.
+     - band2_vpp, band2_low, band2_high, band2_separation; ``make band2-sweep``
+   * - 27
+     - An open bank still hangs its capacitance, in series with the switch's drain capacitance,
+       on D and P, and lowers band 1. A switch small enough for a small residual has too much
+       on-resistance for band 2.
+     - risk to band 1 and band-2 energy
+     - Each bank is sized by its open residual, 0.3 of the bank at D and 0.25 at P, and the fixed
+       capacitor at its node is smaller by that residual. The kit's sg13_lv switch gives
+       866 ohm um on and 0.66 fF/um off at ss_hot (0.58 ps), so the D bank's residual fits under
+       C1.
+     - band_low, band_high, band_width in band 1; band 2's rows
+   * - 28
+     - In band 1 an open plate floats. The bank leaks through the switch, and the plate rides the
+       ring at D and P below VSS, into the switch's drain junction.
+     - risk to standby power and reliability
+     - Each plate is biased by an sg13_hv follower that BAND high turns off, against a long
+       sg13_hv diode, at 0.44 to 0.66 V over the corners.
+     - bank_vds_max, bank_vdg_max, bank_plate_min and their band-2 rows; band2_standby_power,
+       band2_standby_power_fast
+   * - 29
+     - The model bench put the corner's parameters ahead of the deck's body, so the deck's own
+       band=0 won, and its band-2 runs simulated band 1.
+     - wrong model figures
+     - The composed decks take every sign-off parameter after the body. The pulse and filter runs
+       echo their band, and the bench refuses a run of the other band.
+     - model unit tests (parameter order, band echo)
+   * - 30
+     - gon_mod could start a symbol 5 ns after band_sel moved, while the banks were still
+       settling.
+     - breaks the first pulse in a new band
+     - bit_ready stays low for SETTLE_CLOCKS clocks (1 us at 200 MHz) after band_sel moves. The
+       macro's behavioural model flags a CK edge within 1 us of a change of BAND, and the
+       testbench changes bands between frames. The reset usage rule is in the datasheet.
+     - logic_bench; band_change_vpp, band2_change_vpp (bandchange bench)
+
+The datasheet also had gaps. It did not say which stages are gated, gave standby power only for
+the whole macro, and gave no figure for the supply at the macro's pin. It now names the gated
+stages and has a table of P0Hz by block, to be filled from the standby bench. The pulse bench
+prints the dip and ring of VDD at the pin, behind 1 ohm and 1 nH, and the datasheet gives both at
+every corner in both bands.
+
 Changes to the architecture during the first cut
 -------------------------------------------------
 

@@ -2,13 +2,15 @@
 
 Gonatra is a power-gated impulse-radio UWB pulse-generator hard macro for IHP SG13G2 at 1.2 V. Each
 rising edge of CK makes one pulse of about 1 ns into a 0.2 pF pad and a 50 ohm antenna, in the
-3.1 to 10.6 GHz band. Between pulses the logic that shapes the pulse sits on rails gated by sg13_hv
-switches, so the macro draws well under a microwatt at typical. The modulation logic gon_mod turns
-a bit stream into CK edges for on-off keying (OOK) or two-slot pulse-position modulation (PPM).
+3.1 to 10.6 GHz band. The static input BAND selects one of two bands, the second lower than the
+first. Between pulses the logic that shapes the pulse sits on rails gated by sg13_hv switches, so
+the macro draws well under a microwatt at typical. The modulation logic gon_mod turns a bit stream
+into CK edges for on-off keying (OOK) or two-slot pulse-position modulation (PPM), and drives BAND.
 
 A baseband pulse of about 100 ps turns on a cascoded class-C sg13_lv NMOS driver, whose drain current
 excites a third-order Bessel-Thomson band-pass filter in modified ladder form. The filter's first
-resonator biases the drain at VDD, and its last shunt capacitor absorbs the pad.
+resonator biases the drain at VDD, and its last shunt capacitor absorbs the pad. For the second band,
+two switched capacitor banks lower the filter's first two resonators.
 
 ![gon_core layout](gon_core_layout.png)
 
@@ -17,6 +19,7 @@ resonator biases the drain at VDD, and its last shunt capacitor absorbs the pad.
 | Pin | Direction | Function |
 |---|---|---|
 | CK | input | one pulse for each rising edge |
+| BAND | input | static CMOS band select: 0 for band 1, 1 for band 2 |
 | OUT | output | to the pad (0.2 pF) and the 50 ohm antenna; DC at 0 V |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
@@ -31,15 +34,16 @@ resonator biases the drain at VDD, and its last shunt capacitor absorbs the pad.
 | CK low time | at least 1 ns |
 | CK period (rising edge to rising edge) | at least 10 ns, so a PRF of up to 100 MHz |
 | First CK edge after power-up | at least 2 us after VDD has reached 95% of its value |
+| BAND | static, at VSS or VDD; settles 1 us after a change |
+| First CK edge after BAND moves | at least 1 us after the change |
 | Load | 0.2 pF pad and 50 ohm |
 | Supply feed | the figures below hold with 1 ohm and 1 nH between the supply and VDD |
-| CK source, as simulated | 100 ohm, 100 ps edges |
+| CK and BAND sources, as simulated | 100 ohm; CK with 100 ps edges |
 
 A CK that stays high or low for any time makes nothing more than the one pulse of its rising edge.
 The power-on clear holds the control latch cleared and the switches open while VDD ramps, for
 ramps of 1 us and 1 ms and after a power cycle of 1 us down, 5 us off and 1 us up, as run at tt and
-ss_cold (the power cycle at ff_hot too). There is no
-trim, and every figure is untrimmed.
+ss_cold (the power cycle at ff_hot too). There is no trim, and every figure is untrimmed.
 
 ## Operation
 
@@ -52,101 +56,101 @@ the switches again. The whole sequence is over 2.5 ns after the CK edge at typic
 
 ![Wake-up timing at tt](datasheet_wakeup.png)
 
+## Bands
+
+gon_bsw holds two cap_cmim banks, each in series with an sg13_lv NMOS switch to VSS. The 0.6 pF bank
+hangs from the driver's drain D on a 387 um switch, and the 0.45 pF bank from the filter's shunt node
+P on a 226 um switch. BAND drives two always-on inverters, and the second drives both switch gates,
+so BAND high closes the switches and adds the banks to the first two resonators (band 2). With BAND
+low the switches are open, and D and P each see only the bank's open residual, the bank in series
+with its switch's drain capacitance. The fixed capacitor at each node is smaller by that residual
+(0.3 of the bank at D and 0.25 at P), so band 1 keeps its tuning. The bank sizes and the filter's
+0.6 nH drain inductors come from the band-2 sweep (`make band2-sweep`, table
+`sizing/tables/band2.csv`), run on the drain currents of pulse runs.
+
+An open bank's plate, the node between the capacitor and its switch, has no DC path of its own,
+and the ring at D and P would pull it below VSS into the switch's drain junction. In band 1 each
+plate is biased by an sg13_hv source follower from VDD, which BAND high turns off, against a long
+sg13_hv diode to VSS. The generated results give each plate's bias in band 1, its lowest voltage,
+and the bank switches' drain-source and drain-gate voltages, which are held to the driver's
+ratings.
+
+Both bands are held to the same rows at every corner: the -10 dB band inside 3.1 to 10.6 GHz and at
+least 2 GHz wide, at least 0.7 Vpp and 0.3 pJ, and wake-up within 2 ns. In addition, the upper
+-10 dB edge of band 2 must lie at or below 7.8 GHz at tt (band2_separation), which keeps it at
+least 1 GHz under that of band 1, and the generated block gives the gap. Band 2 needs the bank at
+D, because in the band-2 sweep banks at P and OUT alone moved only the upper edge (to about
+7.4 GHz) and left the lower edge where it was.
+
+## Change of band
+
+After BAND falls, the followers charge the open plates back to their bias. BAND settles within
+1 us in either direction, so the first CK edge must come at least 1 us after BAND moves. The
+bandchange bench runs the first pulse exactly 1 us after BAND moves, at tt and ss_cold, into each
+band (rows band_change_vpp and band2_change_vpp). BAND must not move while a pulse is being made.
+
+## Power gating and standby
+
+The delay line and the first stage of the edge combiner (its NMOS on VSSV) take the gated rails.
+The control, the rest of the edge combiner, the driver and gon_bsw's inverters and followers stay
+on VDD and VSS. The gated rails must be back within 50 mV of their supplies from 10 ns after EN
+falls (rows vddv_off and vssv_off of the standby bench).
+
+The standby bench does not give P0Hz by block yet. The cells marked open are to be filled from its
+run at tt and ff_hot, and the whole macro's figures are in the generated results.
+
+| Block | Gated | P0Hz at tt (uW) | P0Hz at ff_hot (uW) |
+|---|---|---|---|
+| Control, gon_pgctl | no | open | open |
+| Switches and keepers, gon_psw | the switches themselves | open | open |
+| Delay line, gon_dline | yes | open | open |
+| Edge combiner, gon_ecomb | first stage only | open | open |
+| Driver, gon_cdrv | no | open | open |
+| Band banks, gon_bsw | no | open | open |
+| Whole macro | | standby_power | standby_power_fast |
+
+## Supply at the pin
+
+Each pulse draws its charge from the decoupling beside the driver, which the 1 ohm and 1 nH feed
+then recharges. The pulse bench prints the dip of VDD at the macro's pin below its DC level and the
+ring above it, in each band, and the generated results give both at every corner. No row judges
+them.
+
 ## Results
 
-The figures come from one sign-off run, named in the generated block below, on the C-only extraction
-of the drawn core. The model's figures come from its own block runs in the same sign-off run, at
-each corner. ss_hot_bcs is ss at 85 C and 1.08 V with bcs passives.
+The figures come from one sign-off run, named in the generated block below. The transistor
+benches simulate the drawn core's extraction with the filter and the banks as schematic, as the
+block says. The model's figures come from its own block runs in the same sign-off run, at each
+corner and in each band. ss_hot_bcs is ss at 85 C and 1.08 V with bcs passives.
 
 <!-- results: generated by gonatra/datasheet.py (make datasheet) from a sign-off run -->
 
-From make test in the work tree at commit 65aae09, 2026-12-22. The core is its C-only extraction; the filter, its capacitors, the inductors and the decoupling are schematic.
-
-Transistors, extracted core:
-
-| Figure | tt | ss_hot | ss_cold | ff_hot | ss_hot_bcs |
-|---|---|---|---|---|---|
-| Pulses for four CK rising edges | 4 | 4 | 4 | 4 | 4 |
-| Amplitude (Vpp) | 1.53 | 0.84 | 0.92 | 1.88 | 0.84 |
-| Least amplitude over the train's pulses (Vpp) | 1.52 | 0.82 | 0.90 | 1.87 | 0.83 |
-| Pulse energy E_P (pJ) | 1.42 | 0.46 | 0.54 | 2.05 | 0.43 |
-| Least E_P over the train's pulses (pJ) | 1.42 | 0.46 | 0.54 | 2.05 | 0.43 |
-| Lower -10 dB edge (GHz) | 3.76 | 3.51 | 3.53 | 3.98 | 3.90 |
-| Upper -10 dB edge (GHz) | 8.42 | 7.79 | 7.84 | 8.85 | 8.46 |
-| -10 dB bandwidth (GHz) | 4.66 | 4.29 | 4.31 | 4.86 | 4.57 |
-| Wake-up, CK to OUT peak (ns) | 0.86 | 1.27 | 1.26 | 0.67 | 1.25 |
-| Rail margin at CKD (ps) | 216 | 724 | 710 | 122 | 373 |
-| Baseband peak (share of VDD) | 0.996 | 0.988 | 1.009 | 0.985 | 0.973 |
-| Driver Vds, highest (V) | 1.46 | 1.07 | 1.17 | 1.62 | 1.10 |
-| Driver Vdg, highest (V) | 1.13 | 1.02 | 1.04 | 1.26 | 1.02 |
-| Standby power P0Hz (uW) | 0.085 |  |  |  |  |
-| Standby power P0Hz, stretch row (uW) |  |  |  | 5.73 |  |
-| EN after a 1 us hold (uV) | 0.13 | 0.22 | 0.03 | 9.04 | 0.21 |
-| Dynamic energy E_AC (pJ) | 17.2 |  |  |  |  |
-| Baseband width sigma, 30 samples (ps) | 0.60 |  |  |  |  |
-| Baseband width sigma, 120 samples (ps) | 0.68 |  |  |  |  |
-
-Model, from its own block runs at each corner:
-
-| Figure | tt | ss_hot | ss_cold | ff_hot | ss_hot_bcs |
-|---|---|---|---|---|---|
-| Rectangle width tau (ps) | 93.9 | 115.9 | 112.0 | 85.5 | 108.2 |
-| Rectangle amplitude B (V) | 3.99 | 2.36 | 2.56 | 4.89 | 2.29 |
-| E_P, model (pJ) | 1.22 | 0.31 | 0.39 | 1.97 | 0.29 |
-| E_P, transistors in the same bench (pJ) | 1.42 | 0.46 | 0.54 | 2.05 | 0.43 |
-| E_P error (%) | 14.2 | 32.2 | 27.9 | 3.9 | 34.1 |
-| Lower -10 dB edge, model (GHz) | 3.73 | 3.40 | 3.43 | 3.99 | 3.78 |
-| Upper -10 dB edge, model (GHz) | 8.61 | 7.56 | 7.71 | 9.23 | 8.19 |
-| P0Hz (uW) | 0.085 | 0.081 | 0.003 | 5.731 | 0.081 |
-| E_AC (pJ) | 17.2 | 12.3 | 12.6 | 21.7 | 11.7 |
-| P at 1 Mpulse/s (uW) | 17.3 | 12.4 | 12.6 | 27.4 | 11.8 |
-| Efficiency at 1 Mpulse/s (%) | 7.02 | 2.50 | 3.12 | 7.17 | 2.42 |
-| Highest OOK rate under the FCC limits, model (Msymbol/s) | 13.2 | 16.1 | 15.3 | 13.8 | 23.7 |
-| Highest PPM rate under the FCC limits, model (Msymbol/s) | 7.0 | 8.7 | 8.2 | 7.3 | 12.1 |
-| Highest OOK rate, transistors' pulse spectrum (Msymbol/s) | 13.0 | 16.3 | 16.5 | 16.2 | 24.6 |
-| Highest PPM rate, transistors' pulse spectrum (Msymbol/s) | 6.7 | 8.4 | 8.5 | 8.4 | 12.9 |
-| E_P at tau - 3 sigma and tau + 3 sigma, sigma 5.00 ps (pJ) | 1.38, 0.94 | 0.40, 0.22 | 0.50, 0.29 | 2.15, 1.54 | 0.39, 0.20 |
-| Band over tau +- 3 sigma, sigma 5.00 ps (GHz) | 3.60 to 9.10 | 3.26 to 8.12 | 3.30 to 8.25 | 3.85 to 9.73 | 3.61 to 8.91 |
-| E_P at tau - 3 sigma and tau + 3 sigma, sigma 0.68 ps (pJ) | 1.25, 1.18 | 0.32, 0.30 | 0.41, 0.38 | 2.01, 1.92 | 0.30, 0.27 |
-| Band over tau +- 3 sigma, sigma 0.68 ps (GHz) | 3.72 to 8.68 | 3.38 to 7.64 | 3.41 to 7.79 | 3.97 to 9.30 | 3.76 to 8.29 |
-
-Modulation logic (Icarus, the stock flow, and d_cosim into the transistor macro at tt):
-
-| Figure | Result |
-|---|---|
-| Self-checking bench failures (rtl.failures) | 0 |
-| Unknown outputs after reset (rtl.unknown_outputs) | 0 |
-| Worst setup slack, slow and fast, 5% derate (ns) | 2.246 |
-| Worst hold slack, slow and fast, 5% derate (ns) | 0.105 |
-| Routing DRC violations | 0 |
-| OOK byte through d_cosim, slot errors at OUT | 0 |
+No sign-off run of the two-band design has been made yet. `make datasheet` fills this block from one.
 
 <!-- end of generated results -->
 
-![Pulse at every corner](datasheet_pulse.png)
+![Pulse in each band at every corner](datasheet_pulse.png)
 
-![Single-pulse spectrum and streams against the FCC indoor mask](datasheet_spectrum.png)
+![Single-pulse spectrum and streams against the FCC indoor mask, both bands](datasheet_spectrum.png)
 
-![Supply power and efficiency against PRF](datasheet_power.png)
+![Supply power and efficiency against PRF, both bands](datasheet_power.png)
 
-The plots are drawn by `make datasheet` from the same run.
+The plots are drawn by `make datasheet` from the same run, and each names the run.
 
 ## Model
 
 The model in `model/gonatra_model.py` builds the pulse spectrum at OUT from two block runs at the
-calling corner. The driver's current at its drain pin, from a single-pulse run of the macro, is
-replaced by its equal-energy rectangle,
+calling corner and band. The driver's current at its drain pin, from a single-pulse run of the
+macro, is replaced by a trapezoid. Its width at half height tau and its edge t_e, the mean of the
+10 to 90% rise and fall times, are read from the current, and its height I = Q/tau keeps the
+pulse's charge Q. The spectrum is the trapezoid's spectrum times the filter's response,
 
-    tau = (integral of i dt)^2 / (integral of i^2 dt),   B = 50 ohm * (integral of i dt) / tau,
+    S(f) = I tau sinc(pi tau f) sinc(pi t_e f) Z21(f),
 
-and the spectrum is that rectangle's sinc spectrum times the filter's response,
-
-    S(f) = B tau sinc(pi tau f) Z21(f) / 50 ohm,
-
-with Z21 the transimpedance from the drain node to OUT of an AC run of the filter with the pad and
-the antenna. E_P is 2/50 ohm times the integral of |S|^2 over positive frequencies, and the band is
-read at -10 dB from the peak as for the transistors. P0Hz and E_AC come from the standby and energy
-runs, so the supply power is P(PRF) = P0Hz + E_AC PRF and the efficiency is
+with Z21 the transimpedance from the drain node to OUT of an AC run of the filter with the banks,
+the pad and the antenna. E_P is 2/50 ohm times the integral of |S|^2 over positive frequencies, and
+the band is read at -10 dB from the peak as for the transistors. P0Hz and E_AC come from the standby
+and energy runs, so the supply power is P(PRF) = P0Hz + E_AC PRF and the efficiency is
 E_P / (P0Hz/PRF + E_AC).
 
 The power spectral density of a stream assumes equiprobable random bits. OOK at a symbol rate R
@@ -170,17 +174,15 @@ bandwidth is compared with the FCC limits for an indoor UWB device, as EIRP with
 The 15.209 limits are quasi-peak figures and are taken here as averages. Nothing below 30 MHz and
 no peak limit (0 dBm in 50 MHz) is judged. The highest rate that meets every limit is given twice,
 from the model's spectrum and from the transistors' own pulse spectrum through the same stream
-formulas, and the lower of the two is the one to design to. In the run above the lowest over the
-five corners is 13.0 Msymbol/s for OOK and 6.7 Msymbol/s for PPM, both at tt from the transistors'
-spectrum. At these rates the lines in the GPS bands bind. The width spread holds B and moves tau by three sigma, with the baseband width's sigma
-taken as the rectangle's.
+formulas, and the lower of the two is the one to design to. The lines in the GPS bands bind at
+these rates. The width spread holds I and moves tau by three sigma, with the baseband width's sigma
+taken as the trapezoid's.
 
-The model's E_P is within 20% of the transistors' at tt and ff_hot but 28 to 34% low at the slow
-corners, so model_agreement stands unmet in the pending list. The same currents' own spectra through
-the same Z21 give the transistors' E_P within 1.5%, so the shortfall is the rectangle's. At the slow
-corners the rectangle is 108 to 116 ps wide and puts its first null at the top of the band, where
-the real current, whose edges take 40 to 50 ps, has none. The three recorded attempts are in the
-design failures document, section "Model pulse energy short at the slow corners".
+The trapezoid replaced the equal-energy rectangle of the drain current, whose first null fell at
+the top of the band at the slow corners and left the model's E_P 28 to 34% low there. The records
+of the attempts are in the design failures document, section "Model pulse energy short at the slow
+corners". The model's E_P error against the transistors is a row in each band (model_agreement and
+band2_model_agreement, at most 20%).
 
 ## Modulation logic
 
@@ -197,61 +199,80 @@ pulse is one clock period high on ck_pulse, which drives CK.
 | mode | input | 0 for OOK, 1 for PPM, taken with each bit |
 | bit_in | input | data bit |
 | bit_valid | input | a bit is offered |
-| band_in | input | band request |
-| bit_ready | output | a bit can be taken (idle, or the last clock of a symbol) |
+| band_in | input | band request, 0 for band 1 and 1 for band 2 |
+| bit_ready | output | a bit can be taken (idle or the last clock of a symbol, and no hold or settling running) |
 | ck_pulse | output | to CK of the macro |
-| band_sel | output | band select, for the second band |
+| band_sel | output | to BAND of the macro |
+
+| Parameter | Default | Function |
+|---|---|---|
+| SLOT_CLOCKS | 2 | clocks a slot |
+| SETTLE_CLOCKS | 200 | clocks that bit_ready stays low after band_sel moves, 1 us at 200 MHz |
 
 The closest pulses are a PPM one followed by a PPM zero, SLOT_CLOCKS clocks apart. A slot must
 therefore last at least 10 ns, and SLOT_CLOCKS must be at least 2 so that CK falls between them.
 band_sel follows band_in only while no symbol runs and bit_valid is low, so it is static through a
-frame. After rst_n is released, bit_ready stays low for SLOT_CLOCKS clock edges, so the first pulse
-after a reset comes at least one slot after any pulse that the reset cut short. rst_n clears
-ck_pulse and band_sel at once. It must therefore not be asserted within 2 ns after a clock edge that
-starts a pulse, because CK would be high for less than 1 ns and band_sel would change while the
-macro is still making that pulse.
+frame. Each move of band_sel holds bit_ready low for SETTLE_CLOCKS clock edges, so the first pulse
+in the new band comes at least 1 us after BAND moves. SETTLE_CLOCKS must be raised with the clock
+to keep 1 us.
+
+After rst_n is released, bit_ready stays low for SLOT_CLOCKS clock edges, so the first pulse after
+a reset comes at least one slot after any pulse that the reset cut short. rst_n clears ck_pulse and
+band_sel at once. It must therefore not be asserted within 2 ns after a clock edge that starts a
+pulse, because CK would be high for less than 1 ns and BAND would change while the macro is still
+making that pulse.
+
+rst_n clears the settling count together with band_sel. If band_sel was 1 when rst_n fell, the
+reset moves BAND with no settling count, and if band_sel had moved within SETTLE_CLOCKS clocks
+before, the reset drops the count that was running. In both cases bit_valid must stay low for
+SETTLE_CLOCKS clocks after the release of the reset. A bit may follow a reset at once only if
+band_sel was 0 and settled when rst_n fell.
 
 The self-checking testbench (`tb/gon_mod_tb.sv`) runs gon_mod in Icarus against gon_macro, a
-behavioural model of the macro that makes one pulse for each CK rising edge and counts an error for
-CK high or low under 1 ns or a period under 10 ns. It sends 4000 fixed-seed bits in both modes, with
-mode changes, gaps, unknown data while bit_valid is low, back-to-back closest pulses and resets
-inside symbols and pulses at random sub-clock offsets, and checks every pulse against the slot
-that its bit predicts. The reset test (`tb/gon_mod_reset_tb.sv`) starts with every input unknown
-and counts unknown outputs during and after reset, on the RTL and on the Yosys gate netlist, where
-an unreset register shows as unknown. `flow/run.sh` takes gon_mod through the kit's stock OpenROAD flow with the slow and
-fast libraries and a 5% derate on a die of 145 um by 145 um, and times the routed result at each
-corner alone. A d_cosim run drives the transistor macro's CK from gon_mod for one OOK byte.
+behavioural model of the macro that makes one pulse for each CK rising edge. The model counts an
+error for CK high or low under 1 ns, a period under 10 ns, BAND unknown at a CK edge, or a CK edge
+within 1 us of a change of BAND. The testbench sends 4000 fixed-seed bits in both modes, with mode
+and band changes, gaps, unknown data while bit_valid is low, back-to-back closest pulses and resets
+inside symbols and pulses at random sub-clock offsets, and checks every pulse against the slot that
+its bit predicts and band_sel against the band requested between frames. The reset test
+(`tb/gon_mod_reset_tb.sv`) starts with every input unknown and counts unknown outputs during and
+after reset, on the RTL and on the Yosys gate netlist, where an unreset register shows as unknown.
+`flow/run.sh` takes gon_mod through the kit's stock OpenROAD flow with the slow and fast libraries
+and a 5% derate on a die of 145 um by 145 um, and times the routed result at each corner alone. A
+d_cosim run drives the transistor macro's CK and BAND from gon_mod for one OOK byte.
 
 ## Area
 
 | Part | Area | Source |
 |---|---|---|
-| Drawn core, gon_core (86.2 um by 72.5 um) | 6249 um2 | gon_core.area_um2 of the core's sign-off run |
-| Filter capacitors (four cap_cmim) | 2292 um2 | drawn sizes in cells/gon_bpf.spice |
+| Drawn core, gon_core | gon_core.area_um2 of the core's sign-off run | build/gds/gon_core.gds |
+| Filter capacitors (four cap_cmim) | 1654 um2 | drawn sizes in cells/gon_bpf.spice |
+| Band banks and the switch-gate capacitor (three cap_cmim) | 1372 um2 | drawn sizes in cells/gon_bsw.spice |
 | VDD decoupling beside the driver (20 cap_cmim of 75 um, 168 pF) | 0.113 mm2 | drawn sizes in cells/gon_bpf.spice |
-| Inductors (two 0.5 nH, 0.94 nH, 1.09 nH) | about 0.08 mm2 | estimate for planar spirals of 120 to 160 um, not drawn |
+| Inductors (two 0.6 nH, 0.94 nH, 1.09 nH) | about 0.08 mm2 | estimate for planar spirals of 120 to 160 um, not drawn |
 | gon_mod, routed by the stock flow | 0.021 mm2 (145 um by 145 um die, mostly the power ring's margin) | flow/config.mk |
 
 ## Verification
 
 `make test` runs the unit tests, draws the core and runs both sign-off configurations whole. The
 core's own configuration checks the kit's DRC, LVS and four BB pulses on the extraction. The
-macro's configuration runs every bench above at the five corners, the width sigma over 30 and 120
-fixed-seed mismatch samples at tt, and the model, logic, flow and d_cosim benches. Each planted fault
-is a patch applied to a copy, and each must make its row fail.
+macro's configuration runs every bench above at the five corners and in both bands, the width
+sigma over 30 and 120 fixed-seed mismatch samples at tt, the band change at tt and ss_cold, and the
+model, logic, flow and d_cosim benches. Each planted fault is a patch applied to a copy, and each
+must make its row fail.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | coupling_grounded | the filter's series capacitor taken to ground | function_tt |
-| output_capacitor_slip | the last shunt capacitor drawn 86.1 um long instead of 8.61 um | pulse_vpp |
+| series_inductor_slip | the filter's series inductor toward OUT entered as 10.9 nH instead of 1090 pH | pulse_vpp |
+| bank_switch_wrong_inverter | the drain bank's switch gate taken from the first inverter, so that bank is at D in band 1 and open in band 2 | band2_separation |
 | ppm_slot_late | the late PPM slot one clock late | logic_bench |
 | layout_gate_open | a gate jumper of the edge combiner left out of the layout | LVS of the core |
 | measure_* (seven) | slips in the measurement code | its unit tests |
 
-On a patched copy with output_capacitor_slip, one run of the model bench at tt gave a model E_P of
-0.67 pJ instead of 1.22 pJ and an efficiency of 3.9% instead of 7.0%, so the slip moves the model's
-figures as well as the transistors'.
+series_inductor_slip also moves the model's E_P, so it shows in the model's figures as well as the
+transistors'.
 
 Not run: resistance extraction, the kit's antenna and density rules on the core, a gate-level
-simulation of the routed logic, and the FCC peak limit. The filter, its inductors and the
-decoupling are schematic. The second, switchable band is not built, so band_sel switches nothing yet.
+simulation of the routed logic, and the FCC peak limit. The filter, its inductors, the band banks
+and the decoupling are schematic.
