@@ -31,23 +31,29 @@ def project_copy(name, edits):
     return folder
 
 
-def figures(log, bench, corner):
-    # a missed row also exits 1, so the figures line is what shows that the run went through
-    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", log, re.MULTILINE)
-    if not match:
-        raise common.RunError(f"{bench} at {corner} printed no figures")
-    if "=" not in match.group(1):
-        raise common.RunError(f"{bench} at {corner}: {match.group(1)}")
-    return {name: float(value) for name, value in (pair.split("=") for pair in match.group(1).split(", "))}
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def figures(folder, bench, corner):
+    # signoff's summary line stops after 30 figures, so they are read from the run's own logs
+    run = folder / "build" / "signoff" / f"gonatra.sim.{bench}" / "spec" / bench / corner
+    values = {}
+    for name in ("run.log", "post.log"):
+        path = run / name
+        if path.exists():
+            values.update((key, float(value)) for key, value in FIGURE.findall(path.read_text(errors="replace")))
+    if not (run / "post.log").exists() or "vpp" not in values and bench == "pulse":
+        raise common.RunError(f"{bench} at {corner} left no figures in {run}")
+    return values
 
 
 def simulate(folder, bench, corner):
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=folder,
+    result = subprocess.run(["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{bench}.{corner}.log").write_text(log)
     try:
-        return figures(log, bench, corner)
+        return figures(folder, bench, corner)
     except common.RunError as error:
         raise common.RunError(f"{folder.name}: {error} (exit {result.returncode})") from None
 
