@@ -62,5 +62,23 @@ sweeps:
 	$(PYTHON) sizing/tau_sweep.py
 	$(PYTHON) sizing/decap_sweep.py
 
+# idle power by block at tt and ff_hot, from an operating point of the schematic core
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+idle-blocks:
+	@for corner in "tt mos_tt res_typ cap_typ 1.2 27" "ff_hot mos_ff res_bcs cap_bcs 1.32 85"; do \
+	  set -- $$corner; folder=build/idle_blocks/$$1; mkdir -p $$folder; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/; \
+	  { head -1 benches/idle_blocks.sp; \
+	    echo ".lib $(MODELS)/cornerMOSlv.lib $$2"; echo ".lib $(MODELS)/cornerMOShv.lib $$2"; \
+	    echo ".lib $(MODELS)/cornerRES.lib $$3"; echo ".lib $(MODELS)/cornerCAP.lib $$4"; \
+	    echo ".option reltol=1e-4"; echo ".temp $$6"; echo ".param vdd=$$5"; \
+	    tail -n +2 benches/idle_blocks.sp | sed 's#$$ROOT#$(CURDIR)#'; } > $$folder/run.sp; \
+	  (cd $$folder && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || { cat $$folder/run.log; exit 1; }; \
+	  echo "$$1:"; grep "^p0_" $$folder/run.log; \
+	  if grep -q "Transient op started" $$folder/run.log || \
+	     [ $$(grep -cE "^p0_[a-z]+_uw = -?[0-9]" $$folder/run.log) -ne 6 ]; then \
+	    echo "$$folder: no operating point"; exit 1; fi; \
+	done
+
 clean:
 	rm -rf build

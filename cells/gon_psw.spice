@@ -10,9 +10,9 @@ XMH4 VDDV ENB VDD VDD sg13_hv_pmos w=40u l=0.45u ng=2       ; as xmh1
 XMF1 VSSV EN VSS VSS sg13_hv_nmos w=30u l=0.45u ng=2        ; 60 um in all, about 80 ohm on
 XMF2 VSSV EN VSS VSS sg13_hv_nmos w=30u l=0.45u ng=2        ; as xmf1
 
-* keepers, bound the idle drift of the gated rails to their own weak leakage
-XMK1 VDDV VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1       ; weak, sets vddv near vdd in idle where the gated stages leak femtoamperes
-XMK2 VSSV VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1       ; as xmk1 for vssv
+* keepers, return the gated rails from the switches' turn-off charge within 10 ns
+XMK1 VDDV VSS VDD VDD sg13_hv_pmos w=2.1u l=0.4u ng=7      ; 12 kohm at ss_cold (24.8 kohm um), fingers of 0.3 um fit the room over the headers
+XMK2 VSSV VDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1       ; 7.5 kohm at ss_cold (7.5 kohm um), vssv carries less charge than vddv
 
 * rail decoupling
 XCD1 VDDV VSS cap_cmim w=20u l=20u                          ; 0.6 pF holds vddv through the gated edge stages

@@ -25,13 +25,6 @@ def nets(block):
     return found
 
 
-def psw_levels():
-    # the bottom row's rails run on at gon_psw's heights
-    from gon_core import draw_psw
-    _, ports = draw_psw()
-    return {name: (places[0][1][1], places[0][1][3]) for name, places in ports.items()}
-
-
 def supply_rails(cell, right, vss, vdd, well_bottom):
     # taps, contacts and vias keep off the sides so that the blocks of the row can abut
     # (Cnt.b, V1.b); the taps' pSD and nBuLay run on to the sides to merge with a neighbour's
@@ -182,17 +175,16 @@ def slot_level(net, anchor):
 
 def place_rows(cell, rows, xs, size, n_top, p_bottom):
     # strips as {(kind, run, boundary): (x, y0, y1)}, the y span over every device that shares one
-    from gon_core import mos_part, mos_row
     strip_at = {}
     for kind, row in rows.items():
         for column, entry in enumerate(row["columns"]):
             if entry is None or (column and row["columns"][column - 1] == entry):
                 continue
             name, run = entry
-            part = mos_part(kind, size[name])
+            part = kit.mos_part(kind, size[name])
             gate = part["gates"][0]
             y = p_bottom if kind == "pmos" else n_top - part["height"]
-            placed = mos_row(cell, part, xs[column] - (gate[0] + gate[2]) / 2 + part["active"][0], y)
+            placed = kit.mos_row(cell, part, xs[column] - (gate[0] + gate[2]) / 2 + part["active"][0], y)
             _, y0, _, y1 = placed["active"]
             for index, x in enumerate(sorted(placed["sources"] + placed["drains"])):
                 key = (kind, run, column + index - 0.5)
@@ -203,10 +195,9 @@ def place_rows(cell, rows, xs, size, n_top, p_bottom):
 
 def draw_decay(cell, size, rows, strip_at, vss, vdd):
     # the long hv nmos lies under the small gates, its gate tied to vdd by a Metal2 lane up the left edge
-    from gon_core import mos_part, mos_row
-    decay = mos_part("nmosHV", size["XMRC"])
+    decay = kit.mos_part("nmosHV", size["XMRC"])
     low = kit.snap(vss[1] + 0.8)
-    placed = mos_row(cell, decay, 0.75, low)
+    placed = kit.mos_row(cell, decay, 0.75, low)
     drain_x, source_x = sorted(placed["sources"] + placed["drains"])
     oxide = kit.boxes(decay["cell"], "ThickGateOx")[0]
     span = (placed["active"][0] + oxide[0] - 0.27, placed["active"][0] + oxide[2] + 0.27)
@@ -230,10 +221,9 @@ def draw_decay(cell, size, rows, strip_at, vss, vdd):
 
 
 def draw_pgctl():
-    from gon_core import ISLAND, STRIP, sizes, strips
     block = "gon_pgctl"
-    size, devices = sizes(block), nets(block)
-    levels = psw_levels()
+    size, devices = kit.sizes(block), nets(block)
+    levels = kit.switch_levels()
     vss, vdd = levels["VSS"], levels["VDD"]
     anchor = (levels["VSSV"][1] + levels["VDDV"][0]) / 2
     cell = gdstk.Cell(block)
@@ -285,8 +275,8 @@ def draw_pgctl():
     cap = kit.device("cmim", w=f"{size['XCRC']['w']:g}u", l=f"{size['XCRC']['l']:g}u")
     plate = kit.boxes(cap, "Metal5")[0]
     top_plate = [value - plate[index % 2] for index, value in enumerate(kit.boxes(cap, "TopMetal1")[0])]
-    edge = max(x for x, _, _ in strip_at.values()) + STRIP / 2 + 0.21
-    right = kit.snap(max(edge + 1.2, plate[2] - plate[0] + max(0.6, 1.64 - top_plate[0]) + ISLAND))
+    edge = max(x for x, _, _ in strip_at.values()) + kit.STRIP / 2 + 0.21
+    right = kit.snap(max(edge + 1.2, plate[2] - plate[0] + max(0.6, 1.64 - top_plate[0]) + kit.ISLAND))
 
     # Metal2 from the strips to the tracks, where two nets may not meet
     verticals = []
@@ -296,7 +286,7 @@ def draw_pgctl():
             verticals.append((x, level[net] - REACH, y1, net) if kind == "pmos" else (x, y0, level[net] + REACH, net))
     for index, (x, y0, y1, net) in enumerate(verticals):
         for other_x, other_y0, other_y1, other in verticals[index + 1:]:
-            near = abs(x - other_x) < STRIP + 0.21 and y0 < other_y1 + 0.21 and other_y0 < y1 + 0.21
+            near = abs(x - other_x) < kit.STRIP + 0.21 and y0 < other_y1 + 0.21 and other_y0 < y1 + 0.21
             if near and (net != other or x != other_x):
                 raise ValueError(f"{net} and {other} meet on Metal2 near x {x}")
 
@@ -309,12 +299,12 @@ def draw_pgctl():
             else:
                 kit.rect(cell, "Metal1", x - 0.08, vss[1] - 0.3, x + 0.08, y0)
         elif net in terminals:
-            strips(cell, [x], y0, y1, reach=level[net] + (-REACH if kind == "pmos" else REACH))
+            kit.strips(cell, [x], y0, y1, reach=level[net] + (-REACH if kind == "pmos" else REACH))
             square(cell, "Via1", x, level[net], VIA)
             # a short strip grows away from the channel to the least Metal1 area (M1.d)
-            short = max(0.0, 0.09 / STRIP - (y1 - y0))
-            kit.rect(cell, "Metal1", x - STRIP / 2, y0 - (0 if kind == "pmos" else short),
-                     x + STRIP / 2, y1 + (short if kind == "pmos" else 0))
+            short = max(0.0, 0.09 / kit.STRIP - (y1 - y0))
+            kit.rect(cell, "Metal1", x - kit.STRIP / 2, y0 - (0 if kind == "pmos" else short),
+                     x + kit.STRIP / 2, y1 + (short if kind == "pmos" else 0))
 
     # gates, one poly line a column with its contact on the track
     for column, net in enumerate(gate_of):
@@ -352,13 +342,13 @@ def draw_pgctl():
     # timing cap over the whole block with porn on its Metal5 plate; vdd reaches the top plate over
     # TopMetal2 from an island on the vdd rail, since TopMetal1 may not cross the MIM edge (MIM.e)
     kit.place(cell, cap, -plate[0], -plate[1])
-    island = right - ISLAND
-    via = top_plate[2] - ISLAND
-    strap = min(max((vdd[0] + vdd[1] - ISLAND) / 2, top_plate[1]), top_plate[3] - ISLAND)
+    island = right - kit.ISLAND
+    via = top_plate[2] - kit.ISLAND
+    strap = min(max((vdd[0] + vdd[1] - kit.ISLAND) / 2, top_plate[1]), top_plate[3] - kit.ISLAND)
     kit.stack(cell, "Metal2", "TopMetal1", island, vdd[0], right, vdd[1])
     for x in (island, via):
-        kit.stack(cell, "TopMetal1", "TopMetal2", x, strap, x + ISLAND, strap + ISLAND)
-    kit.rect(cell, "TopMetal2", via, strap, right, strap + ISLAND)
+        kit.stack(cell, "TopMetal1", "TopMetal2", x, strap, x + kit.ISLAND, strap + kit.ISLAND)
+    kit.rect(cell, "TopMetal2", via, strap, right, strap + kit.ISLAND)
 
     ports.update({"VDD": [("Metal2", (0, vdd[0], right, vdd[1]))], "VSS": [("Metal2", (0, vss[0], right, vss[1]))]})
     return cell, ports
@@ -369,10 +359,9 @@ def draw_pgctl():
 # the gated rails on Metal1 and GatPoly, each input jogging over from the output before it
 
 def draw_dline():
-    from gon_core import STRIP, mos_part, mos_row, sizes
     block = "gon_dline"
-    size, devices = sizes(block), nets(block)
-    levels = psw_levels()
+    size, devices = kit.sizes(block), nets(block)
+    levels = kit.switch_levels()
     vss, vssv, vddv, vdd = (levels[name] for name in ("VSS", "VSSV", "VDDV", "VDD"))
     anchor = (vssv[1] + vddv[0]) / 2
     ckend = kit.snap(anchor + (TRACKS["CKEND"][0] - GO_SLOT) * SLOT)
@@ -388,10 +377,10 @@ def draw_dline():
         gate_x = 0.69 + length / 2 if before is None else before + (length + before_length) / 2 + APART
         lines, last_gate = {}, gate_x
         for kind, name in names.items():
-            part = mos_part(kind, size[name])
+            part = kit.mos_part(kind, size[name])
             gate = part["gates"][0]
             y = p_bottom if kind == "pmos" else n_top - part["height"]
-            placed = mos_row(cell, part, gate_x - (gate[0] + gate[2]) / 2 + part["active"][0], y)
+            placed = kit.mos_row(cell, part, gate_x - (gate[0] + gate[2]) / 2 + part["active"][0], y)
             _, y0, x1, y1 = placed["active"]
             source = devices[name][0][2]
             lines[kind] = placed["drains"]
@@ -401,8 +390,8 @@ def draw_dline():
                              centre + 0.08, vdd[0] + 0.3 if kind == "pmos" else y0)
                 else:
                     rail_y = vddv[1] - REACH if kind == "pmos" else vssv[0] + REACH
-                    kit.rect(cell, "Metal1", centre - STRIP / 2, min(rail_y - REACH, y0 + 0.1),
-                             centre + STRIP / 2, max(rail_y + REACH, y1 - 0.1))
+                    kit.rect(cell, "Metal1", centre - kit.STRIP / 2, min(rail_y - REACH, y0 + 0.1),
+                             centre + kit.STRIP / 2, max(rail_y + REACH, y1 - 0.1))
                     square(cell, "Via1", centre, rail_y, VIA)
             # fingers share one poly bar on the channel side
             gates = placed["gates"]
@@ -431,11 +420,11 @@ def draw_dline():
             kit.rect(cell, "Metal1", centre - 0.08, n_top - 0.1, centre + 0.08, p_bottom + 0.1)
         if output == "CKD":
             top = p_bottom + size[names["pmos"]]["w"] / size[names["pmos"]]["ng"]
-            kit.stack(cell, "Metal1", "Metal3", drain_x - STRIP / 2, p_bottom + 0.1, drain_x + STRIP / 2, top - 0.1)
+            kit.stack(cell, "Metal1", "Metal3", drain_x - kit.STRIP / 2, p_bottom + 0.1, drain_x + kit.STRIP / 2, top - 0.1)
             kit.rect(cell, "Metal3", drain_x - 0.21, p_bottom + 0.1, drain_x + 0.21, vdd[1])
             ports["CKD"] = [("Metal3", (drain_x - 0.21, vdd[1] - 1.0, drain_x + 0.21, vdd[1]))]
         if output == "CKEND":
-            kit.rect(cell, "Metal1", drain_x - STRIP / 2, ckend - REACH, drain_x + STRIP / 2, n_top - 0.3)
+            kit.rect(cell, "Metal1", drain_x - kit.STRIP / 2, ckend - REACH, drain_x + kit.STRIP / 2, n_top - 0.3)
             square(cell, "Via1", drain_x, ckend, VIA)
             kit.rect(cell, "Metal2", 0, ckend - TRACK / 2, drain_x + REACH, ckend + TRACK / 2)
             ports["CKEND"] = [("Metal2", (0, ckend - TRACK / 2, 0.3, ckend + TRACK / 2))]

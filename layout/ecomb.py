@@ -16,20 +16,18 @@ TAP_ROW = 1.2
 
 
 def gate_line(cell, gates, below):
-    # gon_core's gate bar over a run of gates, widened so that a lone gate still takes a contact
-    from gon_core import gate_bar
+    # the kit's gate bar over a run of gates, widened so that a lone gate still takes a contact
     x0, y0, x1, y1 = gates[0][0], gates[0][1], gates[-1][2], gates[-1][3]
     if x1 - x0 < 0.5:
         centre = (x0 + x1) / 2
         x0, x1 = centre - 0.25, centre + 0.25
-    gate_bar(cell, {"gates": [(x0, y0, x1, y1)]}, below)
+    kit.gate_bar(cell, {"gates": [(x0, y0, x1, y1)]}, below)
     return x0, x1
 
 
 def drain_bus(cell, row, extend=0.0):
-    from gon_core import strips
     x0, y0, x1, y1 = row["active"]
-    strips(cell, row["drains"], y0, y1)
+    kit.strips(cell, row["drains"], y0, y1)
     left, right = row["drains"][0] - 0.105, row["drains"][-1] + 0.105 + extend
     kit.rect(cell, "Metal2", left, y0, right, y1)
     return left, y0, right, y1
@@ -62,15 +60,14 @@ def jumper(cell, x0, x1, low, high):
 
 
 def draw_ecomb(least=WIDTH):
-    from gon_core import mos_part, mos_row, sizes, strips
-    size = sizes("gon_ecomb")
+    size = kit.sizes("gon_ecomb")
     cell = gdstk.Cell("gon_ecomb")
 
     # nor pull-ups: two-finger parts of XMNPB and XMNPA alternate, so every np strip
     # sits between one finger of each and carries their current straight across
     pull_b, pull_a = size["XMNPB"], size["XMNPA"]
     assert pull_b == pull_a and pull_b["ng"] % 2 == 0, "the interleaved rows need equal, even-fingered pull-ups"
-    pair = mos_part("pmos", {"w": pull_b["w"] * 2 / pull_b["ng"], "l": pull_b["l"], "ng": 2})
+    pair = kit.mos_part("pmos", {"w": pull_b["w"] * 2 / pull_b["ng"], "l": pull_b["l"], "ng": 2})
     count = pull_b["ng"]
     per_row = (count + 1) // 2
     row_part = dict(pair, parts=per_row, width=pair["active"][2] - pair["active"][0] + (per_row - 1) * pair["step"])
@@ -79,7 +76,7 @@ def draw_ecomb(least=WIDTH):
     right = left + row_part["width"]
 
     # driver rows: p over the channel, n under it
-    devices = {name: mos_part("pmos" if name.endswith("P") else "nmos", size[name])
+    devices = {name: kit.mos_part("pmos" if name.endswith("P") else "nmos", size[name])
                for name in size if name.startswith("XM") and not name.startswith("XMNP")}
     rail = (0.0, RAIL)
     n_top = rail[1] + 0.5 + max(part["height"] for name, part in devices.items() if name.endswith("N"))
@@ -102,7 +99,7 @@ def draw_ecomb(least=WIDTH):
     nor = []
     for index, bottom in enumerate(nor_bottom):
         parts = per_row if index == 0 else count - per_row
-        row = mos_row(cell, dict(row_part, parts=parts), left, bottom)
+        row = kit.mos_row(cell, dict(row_part, parts=parts), left, bottom)
         a_parts = [p for p in range(parts) if (p + index) % 2 == 1]
         bn_parts = [p for p in range(parts) if (p + index) % 2 == 0]
         y0, y1 = row["active"][1], row["active"][3]
@@ -134,7 +131,7 @@ def draw_ecomb(least=WIDTH):
     def put(name, x):
         part = devices[name]
         y = p_bottom if name.endswith("P") else n_top - part["height"]
-        placed[name] = mos_row(cell, part, x, y)
+        placed[name] = kit.mos_row(cell, part, x, y)
         return x + part["width"]
 
     x = 1.4
@@ -159,9 +156,9 @@ def draw_ecomb(least=WIDTH):
         x0, y0, x1, y1 = row["active"]
         p_type = name.endswith("P")
         if name == "XMA1N":
-            strips(cell, row["sources"], y0, y1, reach=rail[0])
+            kit.strips(cell, row["sources"], y0, y1, reach=rail[0])
         else:
-            strips(cell, row["sources"], y0, y1, reach=tap[0] + 0.5 if p_type else rail[1] - 0.5,
+            kit.strips(cell, row["sources"], y0, y1, reach=tap[0] + 0.5 if p_type else rail[1] - 0.5,
                    width=devices[name]["strip"], up=False)
         buses[name] = drain_bus(cell, row, extend=bb_a[1] - row["drains"][-1] - 0.105 if name == "XMNNA" else 0.0)
         gates = row["gates"]

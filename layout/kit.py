@@ -13,6 +13,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CACHE = ROOT / "build/gds/devices"
 GRID = 0.005
 
+MOST_FINGERS = 40
+STRIP = 0.21
+BAR = 0.46
+RAIL = 1.64
+ISLAND = 2.5
+TAP = 0.78
+ROOM = 5.0
+
 
 def instances(block):
     # device lines of the block's netlist by instance name; estimated wire loads are not drawn
@@ -174,3 +182,119 @@ def pin(cell, name, text, x0, y0, x1, y1):
     for purpose in ("pin", "text"):
         number, datatype = layer(name, purpose)
         cell.add(gdstk.Label(text, centre, layer=number, texttype=datatype))
+
+
+# block sizes
+
+def sizes(block):
+    scale = {"u": 1.0, "n": 1e-3}
+    found = {}
+    for name, words in instances(block).items():
+        values = dict(word.lower().split("=") for word in words if "=" in word)
+        size = {key: float(values[key][:-1]) * scale[values[key][-1]] for key in ("w", "l") if key in values}
+        size["ng"] = int(values.get("ng", 1))
+        found[name] = size
+    return found
+
+
+# transistor rows
+
+def mos_part(kind, size):
+    parts = next(count for count in range(1, size["ng"] + 1)
+                 if size["ng"] % count == 0 and size["ng"] // count <= MOST_FINGERS)
+    cell = device(kind, w=f"{size['w'] / parts:g}u", l=f"{size['l']:g}u", ng=size["ng"] // parts)
+    active = max(boxes(cell, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    metal = boxes(cell, "Metal1")
+    centres = [(box[0] + box[2]) / 2 for box in metal]
+    step = centres[-1] - centres[0]
+    return {"cell": cell, "parts": parts, "odd": size["ng"] // parts % 2 == 1, "active": active,
+            "centres": centres, "gates": boxes(cell, "GatPoly"), "step": step,
+            "strip": metal[0][2] - metal[0][0], "width": active[2] - active[0] + (parts - 1) * step,
+            "height": active[3] - active[1]}
+
+
+def mos_row(cell, part, x, y):
+    # parts abut on shared end strips; with odd fingers every other part is mirrored so that they match
+    x0, y0, x1, _ = part["active"]
+    centres, gates = [], []
+    for index in range(part["parts"]):
+        left = x - x0 + index * part["step"]
+        mirrored = part["odd"] and index % 2 == 1
+        place(cell, part["cell"], left + x0 + x1 if mirrored else left, y - y0, mirror_x=mirrored)
+        centres += [snap(left + centre) for centre in part["centres"][1 if index else 0:]]
+        gates += [(left + g0, y - y0 + g1, left + g2, y - y0 + g3) for g0, g1, g2, g3 in part["gates"]]
+    return {"sources": centres[0::2], "drains": centres[1::2], "gates": gates,
+            "active": (x, y, x + part["width"], y + part["height"])}
+
+
+def strips(cell, centres, y0, y1, reach=None, width=STRIP, up=True):
+    # Metal1 and Metal2 with vias if up, else Metal1 alone; the upper one goes on to reach
+    top = "Metal2" if up else "Metal1"
+    for centre in centres:
+        x0, x1 = centre - width / 2, centre + width / 2
+        stack(cell, "Metal1", top, x0, y0, x1, y1)
+        if reach is not None:
+            rect(cell, top, x0, min(y0, reach), x1, max(y1, reach))
+
+
+def turned_part(kind, size):
+    # every finger in one cell, turned a quarter so that the fingers run along x
+    cell = device(kind, w=f"{size['w']:g}u", l=f"{size['l']:g}u", ng=size["ng"])
+    active = max(boxes(cell, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    return {"cell": cell, "active": active, "strips": [(box[0] + box[2]) / 2 for box in boxes(cell, "Metal1")],
+            "gates": boxes(cell, "GatPoly"), "length": active[3] - active[1], "height": active[2] - active[0]}
+
+
+def turned_row(cell, part, x, y):
+    ax0, ay0, ax1, ay1 = part["active"]
+    ox, oy = snap(x + ay1), snap(y - ax0)
+    cell.add(gdstk.Reference(part["cell"], (ox, oy), rotation=math.pi / 2))
+    centres = [snap(oy + centre) for centre in part["strips"]]
+    return {"sources": centres[0::2], "drains": centres[1::2],
+            "gates": [(ox - g3, oy + g0, ox - g1, oy + g2) for g0, g1, g2, g3 in part["gates"]],
+            "active": (x, y, x + ay1 - ay0, y + ax1 - ax0)}
+
+
+def gate_end(cell, row, line):
+    # a poly bar across the finger ends on the left, its Metal1 carried on to the gate line
+    x1 = row["gates"][0][0]
+    x0, y0, y1 = x1 - BAR, row["gates"][0][1], row["gates"][-1][3]
+    rect(cell, "GatPoly", x0, y0, x1, y1)
+    vias(cell, "GatPoly", x0, y0, x1, y1)
+    middle = (x0 + x1) / 2
+    rect(cell, "Metal1", middle - 0.13, min(y0, line[0]), middle + 0.13, max(y1, line[1]))
+
+
+def gate_bar(cell, row, below):
+    # the contacts' Metal1 then lies 0.28 to 0.54 from the active edge
+    x0, x1 = row["gates"][0][0], row["gates"][-1][2]
+    y = row["gates"][0][1] - BAR if below else row["gates"][0][3]
+    rect(cell, "GatPoly", x0, y, x1, y + BAR)
+    vias(cell, "GatPoly", x0, y, x1, y + BAR)
+    rect(cell, "Metal1", x0, y + BAR / 2 - 0.13, x1, y + BAR / 2 + 0.13)
+    return x0, y + BAR / 2 - 0.13, x1, y + BAR / 2 + 0.13
+
+
+def ptap_ring(cell, x0, y0, x1, y1):
+    inner = (y0 + TAP, y1 - TAP)
+    for box in ((x0, y0, x1, inner[0]), (x0, inner[1], x1, y1),
+                (x0, inner[0], x0 + TAP, inner[1]), (x1 - TAP, inner[0], x1, inner[1])):
+        place(cell, device("ptap1", w=f"{box[2] - box[0]:.3f}u", l=f"{box[3] - box[1]:.3f}u"), *box[:2])
+        rect(cell, "Metal1", *box)
+
+
+# gon_psw's rails and gate lines, bottom to top, as (y0, y1) in um; gon_pgctl and gon_dline are
+# drawn to the same heights so that the row abuts
+
+def switch_levels():
+    vss = (0, 1.0)
+    footers = vss[1] + 0.8
+    en = (footers + ROOM + 0.28, footers + ROOM + 0.7)
+    vssv = (en[1] + 0.4, en[1] + 0.4 + RAIL)
+    vddv = (vssv[1] + 0.4, vssv[1] + 0.4 + RAIL)
+    enb = (vddv[1] + 0.12, vddv[1] + 0.54)
+    headers = enb[1] + 0.28
+    tap = (headers + ROOM + 0.9, headers + ROOM + 1.9)
+    vdd = (tap[0], tap[0] + RAIL)
+    return {"VSS": vss, "EN": en, "VSSV": vssv, "VDDV": vddv, "ENB": enb, "VDD": vdd,
+            "footers": footers, "headers": headers, "tap": tap}

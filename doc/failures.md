@@ -194,6 +194,17 @@ shunt capacitor (ten times its area) left 0.737 Vpp at ss_hot, so pulse_vpp no l
 it. The planted circuit fault is now a slipped decimal point in the series inductor toward the load
 (10.9 nH for 1090 pH), which gave 0.345 Vpp at tt and moves the model's E_P as well.
 
+## Gated rails left over their supplies after each pulse
+
+When the switches opened after a pulse, the channel charge and gate feedthrough of the sg13_hv
+headers and footers left VDDV at 1.31 V at tt and up to 1.47 V at ff_hot (VDD 1.32 V), and VSSV at
+-0.07 V and down to -0.11 V. The 0.3 um by 10 um keepers took microseconds to return them, so the
+PMOS source-bulk junctions of the gated stages stayed forward-biased by 0.13 V. The keepers are now
+short: seven 0.3 um fingers of 0.4 um (drawn as single-finger units between the header lanes) for
+VDDV and a 1 um by 0.45 um NMOS for VSSV. From 10 ns after EN falls, VDDV and VSSV stay within 14 mV
+and 8 mV of their supplies at every corner on the extraction. Idle power rose by 0.01 nW at tt and
+by 0.02 uW at ff_hot, because the gated stages now leak from full rails.
+
 ## Netlist and deck slips
 
 - A comment after a device on the same line started with `*`, which ngspice does not take as a
