@@ -249,9 +249,10 @@ every corner, and in the plan for the second band before it was built.
      - After the switches open, their turn-off charge leaves VDDV above VDD and VSSV below VSS,
        and the weak keepers take microseconds to bring them back.
      - risk to the idle levels and standby power
-     - Stronger keepers in gon_psw return both rails within 10 ns. The change is in progress at
-       this revision.
-     - vddv_off, vssv_off (standby bench)
+     - Stronger sg13_hv keepers in gon_psw (2.1 um by 0.4 um on VDDV, 1 um by 0.45 um on VSSV)
+       return both rails within 14 mV from 10 ns after EN falls, against 107 and 69 mV before,
+       for 0.024 uW more at ff_hot (schematic core).
+     - vddv_release, vssv_release (standby bench, every corner)
    * - 24
      - The model's equal-energy rectangle of the drain current put its first null at the top of the
        band at the slow corners, and its E_P was 28 to 34% low there.
@@ -263,8 +264,11 @@ every corner, and in the plan for the second band before it was built.
      - The standby bench lost its DC operating point at tt and -20 C, a crossing that the sign-off
        corners do not hold.
      - a bench that cannot run at a crossing
-     - tt_cold and ff_cold were added to the crossings run, which runs the standby and model
-       benches there in both bands, and a lost operating point fails that run.
+     - At -20 C gmin stepping failed on nodes that only MOS devices hold (first the bank plates,
+       then the idle balance). Each bank plate has an sg13_hv diode against its follower, and the
+       macro's configuration sets rshunt to 1e13 ohm, under 0.1 nW in all. tt_cold and ff_cold
+       were added to the crossings run, which runs the standby and model benches there in both
+       bands, and a lost operating point fails that run.
      - ``make crossings`` (standby and model at tt_cold, ff_cold)
    * - 26
      - The planned band 2 of 3.3 to 5.9 GHz cannot hold 0.7 Vpp at ss_hot with 0.25 nH at D.

@@ -114,7 +114,8 @@ voltage, band 2's separation from band 1, the first pulse after a change of BAND
 the gated rails, EN after a hold, the train's least pulse, width sigma over 120 samples, and
 power-up with a power cycle) are in `signoff/gonatra.toml`. Every part not built yet, and every row
 not met, is listed in `signoff/pending`. `make crossings` runs the pulse, standby and startup
-benches once at five crossings outside CI and writes `doc/crossings.md`; `make sweeps` redoes the
+benches in both bands at six crossings outside CI, and the model at tt_cold and ff_cold, and writes
+`doc/crossings.md`; `make sweeps` redoes the
 width and decoupling sweeps in `doc/tau_sweep.csv` and `doc/decap_sweep.csv`, and
 `make band2-sweep` the band-2 sweep in `sizing/tables/band2.csv`. The decoupling is 20 capacitors
 because at 16 the BB peak at ss_hot_bcs was 0.970 VDD (one run of the sweep's copy).

@@ -94,20 +94,21 @@ band (rows band_change_vpp and band2_change_vpp). BAND must not move while a pul
 The delay line and the first stage of the edge combiner (its NMOS on VSSV) take the gated rails.
 The control, the rest of the edge combiner, the driver and gon_bsw's inverters and followers stay
 on VDD and VSS. The gated rails must be back within 50 mV of their supplies from 10 ns after EN
-falls (rows vddv_off and vssv_off of the standby bench).
+falls (rows vddv_release and vssv_release of the standby bench).
 
-The standby bench does not give P0Hz by block yet. The cells marked open are to be filled from its
-run at tt and ff_hot, and the whole macro's figures are in the generated results.
+P0Hz by block comes from `make idle-blocks` (benches/idle_blocks.sp), an operating point of the
+schematic core with an ammeter on each block's supply, in band 1. Current drawn through a gated rail
+is counted against the stage that draws it. The banks are not in that deck, and the whole macro's
+figures, banks included, are in the generated results.
 
 | Block | Gated | P0Hz at tt (uW) | P0Hz at ff_hot (uW) |
 |---|---|---|---|
-| Control, gon_pgctl | no | open | open |
-| Switches and keepers, gon_psw | the switches themselves | open | open |
-| Delay line, gon_dline | yes | open | open |
-| Edge combiner, gon_ecomb | first stage only | open | open |
-| Driver, gon_cdrv | no | open | open |
-| Band banks, gon_bsw | no | open | open |
-| Whole macro | | standby_power | standby_power_fast |
+| Edge combiner, gon_ecomb | first stage only | 0.064 | 4.21 |
+| Driver, gon_cdrv | no | 0.018 | 1.26 |
+| Control, gon_pgctl | no | 0.005 | 0.25 |
+| Switches and keepers, gon_psw | the switches themselves | under 0.001 | under 0.001 |
+| Delay line, gon_dline | yes | 0.001 | 0.06 |
+| Core, schematic | | 0.087 | 5.78 |
 
 ## Supply at the pin
 
