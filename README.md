@@ -46,35 +46,35 @@ operating conditions and the results over corners in both bands.
 
 ## Results
 
-The results of the two-band design come from one `make test` run, the same run that fills the
-datasheet's generated block, and are not filled in yet. The macro's benches simulate the drawn
+The results come from one `make test` run in the work tree at 9f52bd6 (2026-12-22), the same run
+that fills the datasheet's generated block. The macro's benches simulate the drawn
 core's C-only extraction; the filter, the band banks, the inductors and the decoupling are
 schematic with their estimated wire loads. The model's rows come from the model. ss_hot_bcs is ss
 at 85 C and 1.08 V with bcs passives, run as a fifth corner.
 
 | Figure | Band | tt | ss_hot | ss_cold | ff_hot | ss_hot_bcs | Specification |
 |---|---|---|---|---|---|---|---|
-| Pulses for four CK edges | 1 | | | | | | 4 |
-| Pulses for four CK edges | 2 | | | | | | 4 |
-| Amplitude (Vpp) | 1 | | | | | | at least 0.7 |
-| Amplitude (Vpp) | 2 | | | | | | at least 0.7 |
-| Pulse energy E_P (pJ) | 1 | | | | | | at least 0.3 |
-| Pulse energy E_P (pJ) | 2 | | | | | | at least 0.3 |
-| -10 dB band (GHz) | 1 | | | | | | inside 3.1 to 10.6, at least 2 wide |
-| -10 dB band (GHz) | 2 | | | | | | inside 3.1 to 10.6, at least 2 wide; upper edge at most 7.8 at tt |
-| Wake-up, CK to OUT peak (ns) | 1 | | | | | | at most 2 |
-| Wake-up, CK to OUT peak (ns) | 2 | | | | | | at most 2 |
-| First pulse 1 us after BAND moves (Vpp) | 1 | | | | | | own row, at least 0.7 at tt and ss_cold |
-| First pulse 1 us after BAND moves (Vpp) | 2 | | | | | | own row, at least 0.7 at tt and ss_cold |
-| Standby power P0Hz (uW) | 1 | | | | | | at most 5 at tt; stretch 20 at ff_hot |
-| Standby power P0Hz (uW) | 2 | | | | | | at most 5 at tt; stretch 20 at ff_hot |
-| Dynamic energy E_AC (pJ) | 1 | | | | | | at most 30 at tt |
-| Dynamic energy E_AC (pJ) | 2 | | | | | | at most 30 at tt |
-| Baseband width sigma, 30 and 120 samples (ps) | 1 | | | | | | at most 5 at tt |
-| Efficiency at 1 Mpulse/s, model (%) | 1 | | | | | | stretch, at least 1.5 |
-| Efficiency at 1 Mpulse/s, model (%) | 2 | | | | | | stretch, at least 1.5 |
-| Model E_P against the transistors' (%) | 1 | | | | | | at most 20 |
-| Model E_P against the transistors' (%) | 2 | | | | | | at most 20 |
+| Pulses for four CK edges | 1 | 4 | 4 | 4 | 4 | 4 | 4 |
+| Pulses for four CK edges | 2 | 4 | 4 | 4 | 4 | 4 | 4 |
+| Amplitude (Vpp) | 1 | 1.65 | 0.95 | 1.04 | 1.97 | 0.94 | at least 0.7 |
+| Amplitude (Vpp) | 2 | 1.35 | 0.78 | 0.85 | 1.62 | 0.80 | at least 0.7 |
+| Pulse energy E_P (pJ) | 1 | 1.55 | 0.55 | 0.65 | 2.12 | 0.51 | at least 0.3 |
+| Pulse energy E_P (pJ) | 2 | 1.29 | 0.46 | 0.55 | 1.77 | 0.45 | at least 0.3 |
+| -10 dB band (GHz) | 1 | 3.76 to 8.73 | 3.51 to 8.10 | 3.53 to 8.16 | 3.98 to 9.13 | 3.90 to 8.70 | inside 3.1 to 10.6, at least 2 wide |
+| -10 dB band (GHz) | 2 | 3.61 to 7.50 | 3.39 to 7.02 | 3.40 to 7.05 | 3.80 to 7.82 | 3.74 to 7.63 | inside 3.1 to 10.6, at least 2 wide; upper edge at most 7.8 at tt |
+| Wake-up, CK to OUT peak (ns) | 1 | 0.85 | 1.26 | 1.25 | 0.67 | 1.25 | at most 2 |
+| Wake-up, CK to OUT peak (ns) | 2 | 0.87 | 1.28 | 1.27 | 0.68 | 1.26 | at most 2 |
+| First pulse 1 us after BAND moves (Vpp) | 1 | 1.64 |  | 1.03 |  |  | own row, at least 0.7 at tt and ss_cold |
+| First pulse 1 us after BAND moves (Vpp) | 2 | 1.34 |  | 0.84 |  |  | own row, at least 0.7 at tt and ss_cold |
+| Standby power P0Hz (uW) | 1 | 0.117 |  |  | 7.34 |  | at most 5 at tt; stretch 20 at ff_hot |
+| Standby power P0Hz (uW) | 2 | 0.121 |  |  | 6.11 |  | at most 5 at tt; stretch 20 at ff_hot |
+| Dynamic energy E_AC (pJ) | 1 | 16.8 |  |  |  |  | at most 30 at tt |
+| Dynamic energy E_AC (pJ) | 2 | 16.8 |  |  |  |  | at most 30 at tt |
+| Baseband width sigma, 30 and 120 samples (ps) | 1 | 0.66, 0.67 |  |  |  |  | at most 5 at tt |
+| Efficiency at 1 Mpulse/s, model (%) | 1 | 8.42 | 4.38 | 5.01 | 7.14 | 4.30 | stretch, at least 1.5 |
+| Efficiency at 1 Mpulse/s, model (%) | 2 | 7.24 | 3.76 | 4.33 | 6.46 | 3.83 | stretch, at least 1.5 |
+| Model E_P against the transistors' (%) | 1 | 8.3 | 1.1 | 4.0 | 5.0 | 0.9 | at most 20 |
+| Model E_P against the transistors' (%) | 2 | 4.9 | 1.2 | 1.4 | 1.3 | 0.3 | at most 20 |
 
 The model bench was also run once outside CI, by `signoff sim` on the extracted core with scratch
 configurations that add two corners: ff at 85 C and 1.08 V with bcs passives, and tt at -20 C and
@@ -83,17 +83,17 @@ configurations that add two corners: ff at 85 C and 1.08 V with bcs passives, an
 
 | Modulation logic, same run | Result | Specification |
 |---|---|---|
-| Self-checking testbench failures | | 0 |
-| Unknown outputs after reset, RTL and gate netlist | | 0 |
-| Worst setup slack, slow and fast, 5% derate (ns) | | at least 0 |
-| Worst hold slack, slow and fast, 5% derate (ns) | | at least 0 |
-| Routing DRC violations | | 0 |
-| OOK byte through d_cosim into the transistor macro, slot errors | | own row, 0 |
+| Self-checking testbench failures | 0 | 0 |
+| Unknown outputs after reset, RTL and gate netlist | 0 | 0 |
+| Worst setup slack, slow and fast, 5% derate (ns) | 1.954 | at least 0 |
+| Worst hold slack, slow and fast, 5% derate (ns) | 0.107 | at least 0 |
+| Routing DRC violations | 0 | 0 |
+| OOK byte through d_cosim into the transistor macro, slot errors | 0 | own row, 0 |
 
 The core's own configuration, `signoff/gon_core.toml`, passes the kit's DRC, an LVS match and
 core_function (four BB pulses for four CK edges at its four corners, on the extraction).
 
-The pulse and its spectrum at tt (`make pulse` redraws it):
+The pulse and its spectrum at tt in band 1, extracted core (`make pulse` redraws it):
 
 ![Pulse and spectrum at tt](doc/pulse_tt.png)
 
