@@ -12,6 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import common  # noqa: E402
 from gonatra import measure  # noqa: E402
 
+filter_design = __import__("filter")
+
 GENERATOR = "sizing/band2.py"
 SWITCH = "sg13_lv_nmos"
 SWITCH_L_UM = 0.13
@@ -44,6 +46,8 @@ L_FEED = 1e-9
 # the current at the core's pin also charges its own drain: the driver's 0.32 pF and the drawn
 # wire's 0.12 pF, which the filter's voltage moves
 C_SOURCE = 0.44e-12
+
+BANKS_CELL = common.ROOT / "cells" / "gon_bsw.spice"
 
 CMIM_AREA = 1.5e-15
 CMIM_EDGE = 0.08e-15
@@ -360,6 +364,16 @@ def main():
                                        for key, value in design.items() if key.startswith("c_")))
     print("  band 1: " + summary(evaluate(design, currents, sources, switches, 1)))
     print("  band 2: " + summary(evaluate(design, currents, sources, switches, 2)))
+
+    # the leaves must carry the chosen set
+    drawn = filter_design.cell_values() | filter_design.cell_values(BANKS_CELL)
+    wanted = {"XC1": design["c_d"], "XCS": design["c_s"], "XCP": design["c_p"], "XC2": design["c_out"],
+              "XL1": l_drain * 1e-9, "XL2": l_drain * 1e-9, "XCBD": banks["d"][0], "XCBP": banks["p"][0]}
+    wrong = [f"{name} is {drawn.get(name, 0):.4g}, chosen {value:.4g}" for name, value in wanted.items()
+             if name not in drawn or abs(drawn[name] / value - 1) > 0.005]
+    if wrong:
+        sys.exit("the filter's leaves disagree with the chosen set: " + "; ".join(wrong))
+    print("the leaves carry the chosen set")
 
 
 if __name__ == "__main__":

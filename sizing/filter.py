@@ -308,18 +308,8 @@ def main():
     for row in rows:
         print(" ".join(field for field in row if field))
 
-    # the cell must carry the same values
-    actual = cell_values()
-    wrong = []
-    for instance, value in drawn.items():
-        if instance not in actual:
-            wrong.append(f"{instance} missing")
-        elif abs(actual[instance] / value - 1) > 0.005:
-            wrong.append(f"{instance} is {actual[instance]:.4g}, table {value:.4g}")
-    if wrong:
-        sys.exit(f"{CELL.relative_to(common.ROOT)} disagrees: " + "; ".join(wrong))
-    print(f"wrote {(common.TABLES / 'filter.csv').relative_to(common.ROOT)}; the cell agrees")
-
+    # the drawn filter takes these values through the band-2 sweep, which checks the leaves
+    print(f"wrote {(common.TABLES / 'filter.csv').relative_to(common.ROOT)}")
 
 if __name__ == "__main__":
     main()
