@@ -53,7 +53,8 @@ sizing:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# band 2's banks from pulse runs at tt, ss_hot and ff_hot on the filter before band 2
+# band 2's banks from pulse runs at tt, ss_hot and ff_hot on the filter before band 2 (as at 83a2044),
+# read from CURRENTS/pulse/CORNER/pulse.dat
 CURRENTS ?= build/band1/spec
 band2-sweep:
 	$(PYTHON) sizing/band2.py --run $(CURRENTS)
