@@ -22,6 +22,7 @@ RUNS = {
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 PARAMETER = re.compile(r"^\s*\.param\b", re.IGNORECASE)
+STEPPING = re.compile(r"\s*Warning: (dynamic gmin|true gmin|spice3 gmin|source) stepping failed\s*$", re.IGNORECASE)
 END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
 BANDS = (0, 1)
 ECHOES_BAND = ("pulse", "filter")
@@ -82,6 +83,19 @@ def check_band(figures, band, run):
         raise RunError(f"the {run} run simulated band {echoed:g}, but SIGNOFF_BAND asks for band {band}")
 
 
+def check_log(text, name, log):
+    # a stepping method that fails hands over to the next one; only the transient fallback at the
+    # end of them leaves the latches undefined, and check_operating_point refuses that
+    failed = [line for line in text.splitlines()
+              if re.match(r"\s*(error|.*\bfailed\b)", line, re.IGNORECASE) and not STEPPING.match(line)]
+    if failed:
+        raise RunError(f"the {name} run reports: {failed[0].strip()} ({log})")
+    try:
+        check_operating_point(log)
+    except WaveformError as error:
+        raise RunError(str(error)) from None
+
+
 def simulate(name, directory, header, netlist, band):
     deck = directory / f"{name}.sp"
     log = directory / f"{name}.log"
@@ -91,13 +105,7 @@ def simulate(name, directory, header, netlist, band):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise RunError(f"ngspice exited {result.returncode} on the {name} run ({log})")
-    failed = [line for line in text.splitlines() if re.match(r"\s*(error|.*\bfailed\b)", line, re.IGNORECASE)]
-    if failed:
-        raise RunError(f"the {name} run reports: {failed[0].strip()} ({log})")
-    try:
-        check_operating_point(log)
-    except WaveformError as error:
-        raise RunError(str(error)) from None
+    check_log(text, name, log)
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)

@@ -418,3 +418,23 @@ def test_predict_refuses_swapped_frequency_and_z21():
     z21 = resonator(freq)
     with pytest.raises(model.ModelError):
         model.predict(z21, model.Trapezoid(90e-12, 20e-12, 80e-3), freq)
+
+
+def test_log_check_takes_a_later_stepping_method_and_refuses_the_fallback(tmp_path):
+    converged = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                 "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                 "Note: Starting source stepping\nNote: Source stepping completed\n")
+    log = tmp_path / "standby.log"
+    log.write_text(converged)
+    bench.check_log(converged, "standby", log)
+
+    fallback = converged.replace("Note: Source stepping completed\n",
+                                 "Warning: source stepping failed\nNote: Transient op started\n")
+    log.write_text(fallback)
+    with pytest.raises(bench.RunError):
+        bench.check_log(fallback, "standby", log)
+
+    broken = converged + "Error: measure p0 failed\n"
+    log.write_text(broken)
+    with pytest.raises(bench.RunError):
+        bench.check_log(broken, "standby", log)
