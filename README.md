@@ -76,7 +76,7 @@ at 85 C and 1.08 V with bcs passives, run as a fifth corner.
 | Model E_P against the transistors' (%) | 1 | 8.3 | 1.1 | 4.0 | 5.0 | 0.9 | at most 20 |
 | Model E_P against the transistors' (%) | 2 | 4.9 | 1.2 | 1.4 | 1.3 | 0.3 | at most 20 |
 
-The model bench was also run once outside CI at 6a9ea1f, by `signoff sim` on the extracted core
+The model bench was also run once outside CI on the final design, by `signoff sim` on the extracted core
 with the crossings' configurations of ff at 85 C and 1.08 V with bcs passives (ff_hot_low) and tt at
 -20 C and 1.2 V (tt_cold). Its E_P was within 7.53% of the transistors' in band 1 and 4.11% in band 2
 at ff, 85 C and 1.08 V, and within 8.47% and 5.32% at tt and -20 C.
