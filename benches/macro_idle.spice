@@ -1,6 +1,12 @@
 * macro, supply feed and antenna
 .include $ROOT/cells/gon_core.spice
+.include $ROOT/cells/gon_pgctl.spice
+.include $ROOT/cells/gon_psw.spice
+.include $ROOT/cells/gon_dline.spice
+.include $ROOT/cells/gon_ecomb.spice
+.include $ROOT/cells/gon_cdrv.spice
 .include $ROOT/cells/gon_ind.spice
+.include $ROOT/cells/gon_fcap.spice
 .include $ROOT/cells/gon_bpf.spice
 .include $ROOT/cells/gon_bsw.spice
 VSUP sup 0 {vdd}

@@ -1,6 +1,12 @@
 Gonatra power-up, a power cycle, then the first ck edge
 .include $ROOT/cells/gon_core.spice
+.include $ROOT/cells/gon_pgctl.spice
+.include $ROOT/cells/gon_psw.spice
+.include $ROOT/cells/gon_dline.spice
+.include $ROOT/cells/gon_ecomb.spice
+.include $ROOT/cells/gon_cdrv.spice
 .include $ROOT/cells/gon_ind.spice
+.include $ROOT/cells/gon_fcap.spice
 .include $ROOT/cells/gon_bpf.spice
 .include $ROOT/cells/gon_bsw.spice
 .param ramp=1u cycle=0 band=0

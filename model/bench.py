@@ -24,6 +24,7 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 PARAMETER = re.compile(r"^\s*\.param\b", re.IGNORECASE)
 STEPPING = re.compile(r"\s*Warning: (dynamic gmin|true gmin|spice3 gmin|source) stepping failed\s*$", re.IGNORECASE)
 END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 BANDS = (0, 1)
 ECHOES_BAND = ("pulse", "filter")
 PRF = 1e6
@@ -33,7 +34,7 @@ class RunError(RuntimeError):
     pass
 
 
-def expand(path, root):
+def expand(path, root, listed=()):
     lines = []
     for line in Path(path).read_text().splitlines():
         include = INCLUDE.match(line)
@@ -42,15 +43,16 @@ def expand(path, root):
             continue
         target = Path(include.group(1).replace("$ROOT", str(root)))
 
-        # the cells come from the sign-off netlist of this corner
-        if target.parent == root / "cells":
+        # listed cells come from the sign-off netlist of this corner; the levels above them stay
+        if target.parent == root / "cells" and target.stem in listed:
             continue
-        lines += expand(target, root)
+        lines += expand(target, root, listed)
     return lines
 
 
 def compose(source, header, netlist, band=0, root=ROOT):
-    title, *body = expand(source, root)
+    listed = {name.lower() for name in SUBCIRCUIT.findall(Path(netlist).read_text())}
+    title, *body = expand(source, root, listed)
     while body and not body[-1].strip():
         body.pop()
     if body and END.match(body[-1]):

@@ -1,5 +1,6 @@
 Gonatra filter transimpedance from the drain to the antenna
 .include $ROOT/cells/gon_ind.spice
+.include $ROOT/cells/gon_fcap.spice
 .include $ROOT/cells/gon_bpf.spice
 .include $ROOT/cells/gon_bsw.spice
 .param band=0

@@ -48,6 +48,7 @@ L_FEED = 1e-9
 C_SOURCE = 0.44e-12
 
 BANKS_CELL = common.ROOT / "cells" / "gon_bsw.spice"
+CAPACITORS_CELL = common.ROOT / "cells" / "gon_fcap.spice"
 
 CMIM_AREA = 1.5e-15
 CMIM_EDGE = 0.08e-15
@@ -366,7 +367,8 @@ def main():
     print("  band 2: " + summary(evaluate(design, currents, sources, switches, 2)))
 
     # the leaves must carry the chosen set
-    drawn = filter_design.cell_values() | filter_design.cell_values(BANKS_CELL)
+    drawn = (filter_design.cell_values() | filter_design.cell_values(CAPACITORS_CELL)
+             | filter_design.cell_values(BANKS_CELL))
     wanted = {"XC1": design["c_d"], "XCS": design["c_s"], "XCP": design["c_p"], "XC2": design["c_out"],
               "XL1": l_drain * 1e-9, "XL2": l_drain * 1e-9, "XCBD": banks["d"][0], "XCBP": banks["p"][0]}
     wrong = [f"{name} is {drawn.get(name, 0):.4g}, chosen {value:.4g}" for name, value in wanted.items()

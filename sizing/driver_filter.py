@@ -10,7 +10,7 @@ import common  # noqa: E402
 from gonatra import measure  # noqa: E402
 
 GENERATOR = "sizing/driver_filter.py"
-CELLS = [common.ROOT / "cells" / name for name in ("gon_ind.spice", "gon_bpf.spice", "gon_cdrv.spice")]
+CELLS = [common.ROOT / "cells" / name for name in ("gon_ind.spice", "gon_fcap.spice", "gon_bpf.spice", "gon_cdrv.spice")]
 
 TAUS = (50e-12, 60e-12, 105e-12)
 EDGE = 20e-12

@@ -357,6 +357,21 @@ def test_compose_takes_the_cells_from_the_netlist(tmp_path):
     assert "v(xcore.xpgctl.gob)={vdd} v(xcore.go)=0" in text
 
 
+def test_compose_keeps_the_levels_above_the_listed_cells(tmp_path):
+    deck, header = fixture_tree(tmp_path)
+    (tmp_path / "cells" / "gon_bpf.spice").write_text(".subckt gon_bpf D VDD VSS\nXFCAP D VDD VSS gon_fcap\n.ends\n")
+    (tmp_path / "cells" / "gon_fcap.spice").write_text(".subckt gon_fcap D VDD VSS\n.ends\n")
+    fixture = tmp_path / "benches" / "fixture.spice"
+    fixture.write_text(fixture.read_text() + ".include $ROOT/cells/gon_fcap.spice\n.include $ROOT/cells/gon_bpf.spice\n")
+    netlist = tmp_path / "flat.spice"
+    netlist.write_text(".subckt gon_core CK D BB VDD VSS\n.ends\n.subckt gon_fcap D VDD VSS\nC1 D VSS 1p\n.ends\n")
+
+    lines = bench.compose(deck, header, netlist, root=tmp_path).splitlines()
+    assert "XFCAP D VDD VSS gon_fcap" in lines
+    assert lines.count(".subckt gon_fcap D VDD VSS") == 0
+    assert "gon_core.spice" not in "\n".join(lines)
+
+
 def test_compose_puts_the_parameters_after_the_body(tmp_path):
     deck, header = fixture_tree(tmp_path)
     netlist = tmp_path / "flat.spice"
