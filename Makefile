@@ -1,5 +1,6 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gonatra.toml
 CORE := signoff/gon_core.toml
 VENV := build/venv
@@ -19,8 +20,21 @@ $(VENV)/installed:
 	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check gdstk==1.0.2
 	touch $@
 
+DRAWN := gon_core gon_fcap gon_bsw
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# each drawn cell and its LEF, which Magic writes from the GDS in a folder of its own
 layout: $(VENV)/installed
-	$(VENV)/bin/python layout/gon_core.py build/gds/gon_core.gds
+	@for cell in $(DRAWN); do \
+	  $(VENV)/bin/python layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
+	@mkdir -p build/lef/magic
+	@for cell in $(DRAWN); do \
+	  rm -f build/lef/$$cell.lef; \
+	  (cd build/lef/magic && CELL=$$cell GDS=../../gds/$$cell.gds LEF=../$$cell.lef \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > $$cell.log 2>&1); \
+	  test -s build/lef/$$cell.lef || { cat build/lef/magic/$$cell.log; echo "no LEF of $$cell"; exit 1; }; \
+	done
 
 # both configurations run whole, and a failure of the first does not skip the second
 signoff:

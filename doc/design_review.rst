@@ -318,6 +318,102 @@ stages and has a table of P0Hz by block, to be filled from the standby bench. Th
 prints the dip and ring of VDD at the pin, behind 1 ohm and 1 nH, and the datasheet gives both at
 every corner in both bands.
 
+Review of the second band and the standby power as built
+--------------------------------------------------------
+
+With the second band built, a clean clone passed sign-off in both configurations. This review
+reran the crossings in both bands, the model at two points of the range, and the standby deck's
+idle operating point with the gated rails switched, tied and without their keepers, and then read
+the plan for the drawn passives, the standby gating and the modes against the cells as built.
+Faults 31, 36, 37 and 39 are closed by the standby work and 38 by the modes work, both still to
+come; until then each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - P0Hz at ff_hot is 7.34 uW with the gated rails switched and the same with them tied to
+       VDD and VSS (0.108 uW at tt both ways). The keepers of fault 23 hold the rails at the
+       supplies, and the devices that leak (the NOR's 560 um pull-up, the driver's switch, the
+       open bank switches) sit on the full rails.
+     - the gating saves nothing
+     - To come with the standby work: stacks in the edge combiner and the driver, banks that
+       leak less, a cure of fault 23 that does not bypass the switches, and P0Hz at most 1.5 uW
+       at ff_hot and 0.05 uW at tt.
+     - ``signoff/pending`` (standby_gating)
+   * - 32
+     - The crossings record was the band-1 run of the day before, with five crossings and no
+       band, while the README spoke of both bands at six.
+     - a record that does not match the design
+     - ``doc/crossings.md`` is rewritten by its generator on the design as it lands, both bands
+       at six crossings, failures included.
+     - ``make crossings``
+   * - 33
+     - The planted output-capacitor slip (ten times the last shunt capacitor) was dropped from the
+       faults once it no longer failed a row, and a slip that is caught took its place.
+     - a miss hidden
+     - The patch is back in ``tests/faults`` and the datasheet lists it as not caught, with its
+       amplitude at ss_hot and the reason.
+     - the datasheet's verification section
+   * - 34
+     - Band 2 keeps band 1's lower edge (3.61 against 3.76 GHz at tt) and moves the upper edge
+       from 8.73 to 7.50 GHz, but the datasheet called it a lower band.
+     - a document that overstates a mode
+     - The datasheet describes band 2 as band 1's lower edge with its upper edge near 7.5 GHz at
+       tt, for a receiver or a region whose band ends there.
+     - datasheet
+   * - 35
+     - bb_peak was 0.9723 VDD at ss_hot_bcs against 0.97, the thinnest row, and both the gating of
+       the NOR and a drawn decoupling with more series resistance move it first.
+     - risk to the next changes
+     - The drawn decoupling was sized against it by the decoupling sweep, with the channel
+       resistance of the MOS capacitors added, and bb_peak is held on the extracted gon_fcap.
+     - bb_peak, band2_bb_peak; ``make sweeps``
+   * - 36
+     - An idle-off device on a gated rail that drifts breaks the release rows: the 0.71 uA of BN's
+       and a2's pull-ups at ff_hot would move today's 1 pF VDDV by 148 mV in 1 us, and a rail
+       large enough to hold them costs wake-up or E_AC.
+     - breaks vddv_release, then wake_up or dynamic_energy
+     - To come with the standby work: drifting rails only where the rail's capacitance holds the
+       leak within 50 mV for 1 us, stacks for the large stages, release rows on every gated rail.
+     - ``signoff/pending`` (standby_gating)
+   * - 37
+     - A cascode gate lowered in idle gives up 0.33 to 0.43 pC at ss_hot while the drain current
+       flows and would dip about 0.3 V, and the pulse deck measures the cascode's drain-gate
+       voltage against VDD.
+     - breaks dynamic_energy or band2_vpp; a row on the wrong node
+     - To come with the standby work: the trade between idle leak and gate energy recorded, a row
+       on the gate's lowest level during the pulse, and Vdg taken against the gate node.
+     - ``signoff/pending`` (standby_gating)
+   * - 38
+     - Every CK edge lies on the logic's 5 ns grid, so the stream keeps lines at every multiple of
+       200 MHz whatever the code, and those at 1.2 and 1.6 GHz fall in the GPS bands.
+     - a mode that cannot do what it is for
+     - To come with the modes work: the logic on a 250 MHz grid, the model taking each line at its
+       own frequency, and frames that leave the least CK period at their ends.
+     - ``signoff/pending`` (modes)
+   * - 39
+     - No row holds the standby saving: a cascode gate's pull-down on the wrong enable leaves
+       P0Hz near 2.7 uW at ff_hot and nothing fails.
+     - a bench passes a broken circuit
+     - To come with the standby work: rows on P0Hz at ff_hot and tt and on each block's idle
+       power, and a planted fault that leaves one stack's idle gate at its active level.
+     - ``signoff/pending`` (standby_gating)
+   * - 40
+     - Each of the kit's inductor cells carries a keep-out about 30 um beyond its outer turn, so
+       four inductors take 0.13 to 0.15 mm2 and the macro does not fit the first area budget.
+     - a budget that cannot be met
+     - The floorplan places the kit's inductor cells with their keep-outs clear of every other
+       shape, and the macro's area is taken from it. D keeps two 0.6 nH inductors, because a
+       single 0.3 nH one lies below the specification's 0.4 to 1.5 nH.
+     - ``make floorplan``
+
 Changes to the architecture during the first cut
 -------------------------------------------------
 

@@ -6,7 +6,8 @@ from pathlib import Path
 import common
 
 COPIED = ("cells", "benches", "signoff", "gonatra", "layout")
-LAYOUT = ("build/venv/bin/python", "layout/gon_core.py", "build/gds/gon_core.gds")
+PYTHON = "build/venv/bin/python"
+DRAWN = ("gon_core", "gon_fcap", "gon_bsw")
 CONFIG = "signoff/gonatra.toml"
 
 
@@ -22,12 +23,14 @@ def project_copy(name, edits):
         target = folder / path
         target.write_text(edit(target.read_text()))
 
-    # the drawn core follows the copy's netlists; kit devices come from the project's cache
+    # the drawn cells follow the copy's netlists; kit devices come from the project's cache
     (folder / "build" / "gds").mkdir(parents=True)
     (folder / "build" / "gds" / "devices").symlink_to(common.ROOT / "build" / "gds" / "devices")
-    drawn = subprocess.run([str(common.ROOT / LAYOUT[0]), *LAYOUT[1:]], cwd=folder, capture_output=True, text=True)
-    if drawn.returncode != 0:
-        raise common.RunError(f"{name}: the layout script failed: {drawn.stderr.strip()[-300:]}")
+    for cell in DRAWN:
+        drawn = subprocess.run([str(common.ROOT / PYTHON), f"layout/{cell}.py", f"build/gds/{cell}.gds"],
+                               cwd=folder, capture_output=True, text=True)
+        if drawn.returncode != 0:
+            raise common.RunError(f"{name}: the layout script of {cell} failed: {drawn.stderr.strip()[-300:]}")
     return folder
 
 
