@@ -9,19 +9,19 @@ XC2 OUT VSS cap_cmim w=7.54u l=7.54u                         ; last shunt capaci
 * decoupling beside the driver: eight sites, each a mim over an sg13_hv mos capacitor, the fewest that hold
 * bb_peak at ss_hot_bcs as the 20 mims before them did (decap sweep)
 XCD1 VDD VSS cap_cmim w=75u l=75u                            ; 8.4 pF, the largest mim of the kit
-XMD1 VSS VDD VSS VSS sg13_hv_nmos w=17.75u l=2u ng=1 m=124   ; 19.6 pF at 1.2 V: 4 rows of 31 fingers, the most gate under a 76 um site with a ptap between row pairs (lu.b); one finger size with m, because the model's gate resistance is per instance and magic extracts each finger
+XMD1 VSS VDD VSS VSS sg13_hv_nmos w=35.5u l=2u ng=1 m=62     ; 19.6 pF at 1.2 V: 2 rows of 31 fingers under a 76 um site, a ptap on both sides of each row (lu.b); one finger size with m, because the model's gate resistance is per instance and magic extracts each finger
 XCD2 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
-XMD2 VSS VDD VSS VSS sg13_hv_nmos w=17.75u l=2u ng=1 m=124   ; as XMD1
+XMD2 VSS VDD VSS VSS sg13_hv_nmos w=35.5u l=2u ng=1 m=62     ; as XMD1
 XCD3 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
-XMD3 VSS VDD VSS VSS sg13_hv_nmos w=17.75u l=2u ng=1 m=124   ; as XMD1
+XMD3 VSS VDD VSS VSS sg13_hv_nmos w=35.5u l=2u ng=1 m=62     ; as XMD1
 XCD4 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
-XMD4 VSS VDD VSS VSS sg13_hv_nmos w=17.75u l=2u ng=1 m=124   ; as XMD1
+XMD4 VSS VDD VSS VSS sg13_hv_nmos w=35.5u l=2u ng=1 m=62     ; as XMD1
 XCD5 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
-XMD5 VSS VDD VSS VSS sg13_hv_nmos w=17.75u l=2u ng=1 m=124   ; as XMD1
+XMD5 VSS VDD VSS VSS sg13_hv_nmos w=35.5u l=2u ng=1 m=62     ; as XMD1
 XCD6 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
-XMD6 VSS VDD VSS VSS sg13_hv_nmos w=17.75u l=2u ng=1 m=124   ; as XMD1
+XMD6 VSS VDD VSS VSS sg13_hv_nmos w=35.5u l=2u ng=1 m=62     ; as XMD1
 XCD7 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
-XMD7 VSS VDD VSS VSS sg13_hv_nmos w=17.75u l=2u ng=1 m=124   ; as XMD1
+XMD7 VSS VDD VSS VSS sg13_hv_nmos w=35.5u l=2u ng=1 m=62     ; as XMD1
 XCD8 VDD VSS cap_cmim w=75u l=75u                            ; as XCD1
-XMD8 VSS VDD VSS VSS sg13_hv_nmos w=17.75u l=2u ng=1 m=124   ; as XMD1
+XMD8 VSS VDD VSS VSS sg13_hv_nmos w=35.5u l=2u ng=1 m=62     ; as XMD1
 .ends gon_fcap

@@ -19,8 +19,7 @@ TM2_WIDE = 29.0     # under the 30 um that needs slits (Slt.c)
 M5_WIDE = 0.65      # Mn.f (0.6), between plates and strips of Metal5
 PLATE = 0.6         # MIM.c, Metal5 around a MIM
 LINE_HALF = 0.825   # half of a gate line; 0.26 from a 0.21 um source line (Mn.e asks 0.24)
-TAP_GAP = 0.43      # ptap's pSD 0.40 from a gate inside thick oxide (pSD.j1), pSD 0.03 over its Activ
-BAR_GAP = 0.82      # poly end cap 0.18, the shared gate bar 0.46, end cap 0.18
+BAR_SIDE = 0.82     # row to ptap: poly end cap 0.18, gate bar 0.46, 0.18 to the ptap's Activ (pSD 0.79 from the gate)
 ROW_SPACE = 0.5     # between the rows of neighbouring sites
 LATCH = 20.0        # LU.b, from any N+ Activ to a ptap
 OXIDE = 0.6         # thick-oxide box beyond the rows and taps
@@ -101,7 +100,7 @@ def via_run(cell, bottom, x0, y0, x1, y1, pitch=VIA_PITCH):
         y += pitch
 
 
-# the decoupling site: rows of fingers in pairs that share a gate bar, a ptap under each pair
+# the decoupling site: rows of fingers between ptaps, a gate bar along both ends of each row
 
 def site_plan(mos, pitch):
     w, l, m = mos
@@ -111,38 +110,35 @@ def site_plan(mos, pitch):
     active = max(kit.boxes(probe, "Activ"), key=lambda box: box[2] - box[0])
     ends = active[2] - active[0] - 2 * step
     per_row = int((pitch[0] - ROW_SPACE - ends) / step)
-    pair = 2 * w + 2 * TAP_GAP + BAR_GAP + kit.TAP
-    pairs = int(pitch[1] / pair)
-    rows = 2 * pairs
-    if pairs < 1:
+    row = kit.TAP + BAR_SIDE + w + BAR_SIDE
+    rows = int(pitch[1] / row)
+    if rows < 1:
         raise ValueError(f"fingers of {w:g} um do not fit under a site of {pitch[1]:g} um")
-    tap_gap = TAP_GAP + (pitch[1] - pairs * pair) / (2 * pairs)
-    if w + tap_gap > LATCH:
-        raise ValueError(f"{rows} rows of {w:g} um under a site of {pitch[1]:g} um leave a finger's far end "
-                         f"{w + tap_gap:.2f} um from its ptap (LU.b, {LATCH:g})")
+    tap_gap = BAR_SIDE + (pitch[1] - rows * row) / (2 * rows)
+    if w / 2 + tap_gap > LATCH:
+        raise ValueError(f"rows of {w:g} um fingers leave a finger's middle {w / 2 + tap_gap:.2f} um "
+                         f"from the nearest ptap (LU.b, {LATCH:g})")
     if m % rows or m // rows > per_row:
         raise ValueError(f"m={m} does not fill {rows} rows of at most {per_row} fingers of {w:g} um "
                          f"under one site; the most is m={rows * per_row}")
     fingers = m // rows
     part = kit.mos_part("nmosHV", {"w": w * fingers, "l": l, "ng": fingers})
-    return {"part": part, "pairs": pairs, "tap_gap": tap_gap, "w": w, "fingers": fingers}
+    return {"part": part, "rows": rows, "tap_gap": tap_gap, "w": w, "fingers": fingers}
 
 
 def draw_site(cell, plan, x, y, last):
-    # the site's rows from y, centred in its column from x; a ptap above the last pair if last
+    # the site's rows from y, centred in its column from x, a ptap under each row and above the site if last
     part, w = plan["part"], plan["w"]
     left = kit.snap(x)
     rows, taps, bars = [], [], []
     cursor = y
-    for _ in range(plan["pairs"]):
+    for _ in range(plan["rows"]):
         taps.append(cursor)
         cursor += kit.TAP + plan["tap_gap"]
-        lower = kit.mos_row(cell, part, left, kit.snap(cursor))
-        cursor += w + BAR_GAP
-        upper = kit.mos_row(cell, part, left, kit.snap(cursor))
+        row = kit.mos_row(cell, part, left, kit.snap(cursor))
+        bars += [kit.gate_bar(cell, row, below=True), kit.gate_bar(cell, row, below=False)]
+        rows.append(row)
         cursor += w + plan["tap_gap"]
-        bars.append(kit.gate_bar(cell, lower, below=False))
-        rows += [lower, upper]
     if last:
         taps.append(cursor)
     for tap in taps:
@@ -363,7 +359,7 @@ def draw_fcap(rows=None):
     for net, (metal, box) in ports.items():
         kit.pin(cell, metal, net, *box)
     facts = {"width": width, "height": height, "rows": site_rows, "columns": columns, "sites": count,
-             "fingers": plan["fingers"] * 2 * plan["pairs"], "w": plan["w"], "ports": ports,
+             "fingers": plan["fingers"] * plan["rows"], "w": plan["w"], "ports": ports,
              "straps": (straps, strap)}
     return cell, facts
 

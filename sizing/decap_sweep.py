@@ -59,9 +59,18 @@ def decoupling(sites, mos, finger, resistance):
     return edit
 
 
+def schematic_fcap(text):
+    block = '[[cell]]\nname = "gon_fcap"\nlayout = "build/gds/gon_fcap.gds"\n'
+    if block not in text:
+        raise common.RunError("signoff/gonatra.toml has no layout key of gon_fcap to take out")
+    return text.replace(block, "")
+
+
 def run(sites, mos, finger, resistance):
     name = f"decap_{sites}{'_mos' if mos else ''}"
-    folder = variants.project_copy(name, {"cells/gon_fcap.spice": decoupling(sites, mos, finger, resistance)})
+    # the decoupling stays schematic here, since its added channel resistors are not drawn
+    edits = {"cells/gon_fcap.spice": decoupling(sites, mos, finger, resistance), "signoff/gonatra.toml": schematic_fcap}
+    folder = variants.project_copy(name, edits, drawn=("gon_core", "gon_bsw"))
     rows = []
     for corner in CORNERS:
         # with too little decoupling the supply still rings at the record's end, which the
@@ -92,7 +101,8 @@ def main():
     common.write_csv(path, GENERATOR, ["sites", "mos", "corner", *FIGURES, "failure"], rows,
                      note=(f"8.4 pF mim a site; mos {fingers} fingers of {finger_w:g} by {finger_l:g} um, about "
                            f"{capacitance:.1f} pF, with {resistance / fingers:.2f} ohm of channel in series "
-                           "(ss_hot, every corner); extracted core, schematic filter, 1 ohm and 1 nH supply feed"))
+                           "(ss_hot, every corner); extracted core and banks, schematic filter capacitors and decoupling, "
+                           "1 ohm and 1 nH supply feed"))
     print(path.read_text())
 
 

@@ -11,7 +11,7 @@ DRAWN = ("gon_core", "gon_fcap", "gon_bsw")
 CONFIG = "signoff/gonatra.toml"
 
 
-def project_copy(name, edits):
+def project_copy(name, edits, drawn=DRAWN):
     # edits: {relative path: function of the file's text}
     folder = common.ROOT / "build" / "sizing" / "variants" / name
     if folder.exists():
@@ -26,7 +26,7 @@ def project_copy(name, edits):
     # the drawn cells follow the copy's netlists; kit devices come from the project's cache
     (folder / "build" / "gds").mkdir(parents=True)
     (folder / "build" / "gds" / "devices").symlink_to(common.ROOT / "build" / "gds" / "devices")
-    for cell in DRAWN:
+    for cell in drawn:
         drawn = subprocess.run([str(common.ROOT / PYTHON), f"layout/{cell}.py", f"build/gds/{cell}.gds"],
                                cwd=folder, capture_output=True, text=True)
         if drawn.returncode != 0:
