@@ -3,12 +3,13 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gonatra.toml
 CORE := signoff/gon_core.toml
+CELLS := signoff/gon_fcap.toml signoff/gon_bsw.toml
 VENV := build/venv
 SIM := build/signoff/gonatra.sim.pulse/spec/pulse/tt
 
-.PHONY: test unit layout signoff pulse rtl flow model datasheet sizing sweeps crossings band2-sweep clean
+.PHONY: test unit layout floorplan signoff pulse rtl flow model datasheet sizing sweeps crossings band2-sweep clean
 
-test: unit layout signoff
+test: unit layout floorplan signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -36,9 +37,14 @@ layout: $(VENV)/installed
 	  test -s build/lef/$$cell.lef || { cat build/lef/magic/$$cell.log; echo "no LEF of $$cell"; exit 1; }; \
 	done
 
-# both configurations run whole, and a failure of the first does not skip the second
+# the drawn cells and the kit's inductor cells placed with their keep-outs; the picture is committed
+FLOORPLAN_PNG ?= build/floorplan.png
+floorplan: layout
+	$(VENV)/bin/python layout/floorplan.py build/gds/gon_top_floorplan.gds --png $(FLOORPLAN_PNG)
+
+# every configuration runs whole, and a failure of one skips none of the others
 signoff:
-	status=0; signoff run $(CORE) || status=$$?; signoff run $(CONFIG) || status=$$?; exit $$status
+	status=0; for config in $(CORE) $(CELLS) $(CONFIG); do signoff run $$config || status=$$?; done; exit $$status
 
 pulse:
 	signoff sim $(CONFIG) pulse --corner tt

@@ -13,8 +13,8 @@ XLS P OUT VSS gon_ind l=1090p                                ; series inductor o
 * capacitors and decoupling, the drawn leaf
 Xfcap D P OUT VDD VSS gon_fcap
 
-* wire loads
-XCWD D VSS cparasitic c=20f                                  ; driver to the inductors and XC1
-XCWO OUT VSS cparasitic c=20f                                ; XC2 to the pad
+* wires between the drawn cells and the inductors, from the floorplan
+XCWD D VSS cparasitic c=35f                                  ; 250 um trunk and five branches of TopMetal2, 8 um wide for 120 mA
+XCWO OUT VSS cparasitic c=27f                                ; 215 um trunk and two branches of TopMetal2 to XLS and the pad
 
 .ends gon_bpf

@@ -2,8 +2,8 @@
 
 Gonatra is a power-gated impulse-radio UWB pulse-generator hard macro for IHP SG13G2 at 1.2 V. Each
 rising edge of CK makes one pulse of about 1 ns into a 0.2 pF pad and a 50 ohm antenna, in the
-3.1 to 10.6 GHz band. The static input BAND selects one of two bands, the second lower than the
-first. Between pulses the logic that shapes the pulse sits on rails gated by sg13_hv switches, so
+3.1 to 10.6 GHz band. The static input BAND selects one of two bands. Band 2 keeps the lower edge of
+band 1 and brings the upper edge down to about 7.5 GHz at tt. Between pulses the logic that shapes the pulse sits on rails gated by sg13_hv switches, so
 the macro draws well under a microwatt at typical. The modulation logic gon_mod turns a bit stream
 into CK edges for on-off keying (OOK) or two-slot pulse-position modulation (PPM), and drives BAND.
 
@@ -75,6 +75,12 @@ sg13_hv diode to VSS. The generated results give each plate's bias in band 1, it
 and the bank switches' drain-source and drain-gate voltages, which are held to the driver's
 ratings.
 
+Band 2 is not a band of its own below band 1. At tt both spectra peak near 5.3 GHz and lie on each
+other below 6 GHz, the lower -10 dB edge moves by about 0.15 GHz and the upper edge by about
+1.2 GHz. Band 2 serves a receiver, or a region, whose band ends near 7.5 GHz, and it moves no energy
+below band 1's lower edge. A band lower than that is out of reach of this baseband pulse, because
+the energy that the filter can take from the drain current falls with the capacitance at D.
+
 Both bands are held to the same rows at every corner: the -10 dB band inside 3.1 to 10.6 GHz and at
 least 2 GHz wide, at least 0.7 Vpp and 0.3 pJ, and wake-up within 2 ns. In addition, the upper
 -10 dB edge of band 2 must lie at or below 7.8 GHz at tt (band2_separation), which keeps it at
@@ -95,6 +101,14 @@ The delay line and the first stage of the edge combiner (its NMOS on VSSV) take 
 The control, the rest of the edge combiner, the driver and gon_bsw's inverters and followers stay
 on VDD and VSS. The gated rails must be back within 50 mV of their supplies from 10 ns after EN
 falls (rows vddv_release and vssv_release of the standby bench).
+
+The gating as built saves no power. The keepers that return the gated rails after each pulse also
+hold them at the supplies in idle, and the stages that leak most sit on the full rails, so P0Hz at
+ff_hot is the same with VDDV and VSSV tied to VDD and VSS (7.3443 against 7.3440 uW, and 0.108 uW
+at tt both ways). These figures are from the idle operating point of the standby deck on the
+extracted core before the passives were drawn, as recorded in the design review ("Review of the
+second band and the standby power as built"). Gating of the edge combiner, the driver and the banks that cuts P0Hz at
+ff_hot to 1.5 uW is planned and listed in `signoff/pending`.
 
 P0Hz by block comes from `make idle-blocks` (benches/idle_blocks.sp), an operating point of the
 schematic core with an ammeter on each block's supply, in band 1. Current drawn through a gated rail
