@@ -14,7 +14,7 @@ XLS P OUT VSS gon_ind l=1090p                                ; series inductor o
 Xfcap D P OUT VDD VSS gon_fcap
 
 * wires between the drawn cells and the inductors, from the floorplan
-XCWD D VSS cparasitic c=35f                                  ; 250 um trunk and five branches of TopMetal2, 8 um wide for 120 mA
-XCWO OUT VSS cparasitic c=27f                                ; 215 um trunk and two branches of TopMetal2 to XLS and the pad
+XCWD D VSS cparasitic c=32f                                  ; 152 um trunk and five branches of TopMetal2, 8 um wide for 120 mA
+XCWO OUT VSS cparasitic c=38f                                ; 362 um trunk of TopMetal2 along the inductors to the pad, and two branches
 
 .ends gon_bpf

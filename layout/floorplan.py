@@ -690,15 +690,16 @@ def guess(rows, flush, per_length, loads):
     placed = arrange(rows, flush)
     width = max(item.x + item.width + item.sides[1] for item in placed)
     height = sum(max(item.height for item in row) for row in rows) + CHANNEL_GUESS
-    excess = 0.0
+    # the least area first, then the shortest D and OUT, whatever loads the netlist assumes
+    wiring = 0.0
     for net in LOADED:
         ends = [(item.x + (pin.box[0] + pin.box[2]) / 2, pin.box[1] if item.row == 1 else item.height - pin.box[3])
                 for item in placed for pin in item.pins if pin.net == net]
         xs = [x for x, _ in ends]
         span = max(xs) - min(xs) + (min(min(xs), width - max(xs)) if net == "OUT" else 0.0)
         length = span + sum(depth + CHANNEL_GUESS / 2 for _, depth in ends)
-        excess += max(0.0, length * per_length[net] * 1e-18 - loads[net][1])
-    return femtofarads(excess), round(width * height)
+        wiring += length * per_length[net] * 1e-18
+    return round(width * height), femtofarads(wiring)
 
 
 def layout_plan(rows, flush, widths, figures, loads):
@@ -718,23 +719,19 @@ def layout_plan(rows, flush, widths, figures, loads):
 
 
 def best_plan(parts, widths, figures, loads):
-    # an arrangement up to SLACK larger than the least is taken when D and OUT come nearer the
-    # netlist's wire loads
+    # the least area among the arrangements whose wires keep their spacing and keep-outs; the
+    # wire loads only order the candidates, so that the chosen plan does not follow the netlist
     plans = []
     for rows, flush in candidates(parts, widths, figures, loads)[:CANDIDATES]:
         plan = layout_plan(rows, flush, widths, figures, loads)
         if plan is None:
             continue
         shapes, _ = wire_shapes(plan)
-        excess = sum(max(0.0, net_capacitance(shapes, net, figures) - loads[net][1]) for net in LOADED)
-        plans.append((len(plan.stranded), plan.area(), femtofarads(excess), plan))
+        faults = keep_out_faults(plan, shapes) + wire_faults(plan, shapes)
+        plans.append((len(faults), plan.area(), plan))
     if not plans:
         raise FloorplanError(f"none of the first {CANDIDATES} arrangements could be routed")
-    fewest = min(entry[0] for entry in plans)
-    plans = [entry for entry in plans if entry[0] == fewest]
-    least = min(entry[1] for entry in plans)
-    near = [entry for entry in plans if entry[1] <= least * (1 + SLACK)]
-    return min(near, key=lambda entry: (entry[2], entry[1]))[3]
+    return min(plans, key=lambda entry: (entry[0], entry[1]))[2]
 
 
 # wires

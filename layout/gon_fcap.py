@@ -264,6 +264,10 @@ def draw_fcap(rows=None):
         column_taps.setdefault(column, []).extend(taps)
         column_bars.setdefault(column, []).extend(bars)
 
+    # the straps are not extracted for resistance. From the typical sheet and via figures of the kit's
+    # magic rules they come to about 6 to 17 mohm of vss and 2 to 5 mohm of vdd from the pins to a site,
+    # and the gate lines to about 0.05 to 0.2 ohm a site, under the model's own 1 ohm of gate
+
     # vss: Metal5 from the plates down to the bottom strap, TopMetal1 over it, the filter's XC1 across
     plate_low = low_mim - PLATE
     plate_top = top_mim + PLATE
