@@ -8,7 +8,7 @@ ASAMPLE [clock reset] [clk rst_n] sampler
 .model sampler adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * modulation logic
-* an output delay above the 20 ps step limit keeps d_cosim from cutting back an accepted step,
+* an output delay above the 10 ps step limit keeps d_cosim from cutting back an accepted step,
 * which Icarus can not undo
 AMOD [clk rst_n] [ck_pulse symbol_start band_sel] modulator
 .model modulator d_cosim simulation="ivlng" sim_args=["gon_mod_cosim.vvp"] delay=100p
@@ -30,7 +30,8 @@ end
 
 * libvvp runs once in a process, and a separate op would use it up before the transient,
 * so the transient's own operating point from the idle nodesets stands in for the op
-tran 2p 200n 0 20p
+* with a 20 ps step limit the drawn macro stopped on a too-small step at 185 ns
+tran 2p 200n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata cosim.dat v(ck) v(out) v(start) v(band)

@@ -320,19 +320,6 @@ def draw_bsw():
     return top, ports
 
 
-def picture(gds, png, width=1000):
-    import klayout.lay
-    view = klayout.lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(kit.TECH / "tech/sg13g2.lyp"))
-    view.max_hier()
-    box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
-    height = round(width * box.height() / box.width())
-    view.resize(width, height)
-    view.zoom_box(box)
-    view.save_image(str(png), width, height)
-
-
 def main():
     parser = argparse.ArgumentParser(description="Draw gon_bsw, the band-2 banks and their switches.")
     parser.add_argument("gds", type=pathlib.Path)
@@ -349,7 +336,8 @@ def main():
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"gon_bsw {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     if arguments.png:
-        picture(arguments.gds, arguments.png)
+        from gon_core import picture
+        picture(arguments.gds, arguments.png, width=1000)
 
 
 if __name__ == "__main__":

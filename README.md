@@ -90,24 +90,29 @@ at ff, 85 C and 1.08 V, and within 8.47% and 5.32% at tt and -20 C.
 | Routing DRC violations | 0 | 0 |
 | OOK byte through d_cosim into the transistor macro, slot errors | 0 | own row, 0 |
 
-The core's own configuration, `signoff/gon_core.toml`, passes the kit's DRC, an LVS match and
-core_function (four BB pulses for four CK edges at its four corners, on the extraction).
+Each drawn cell has its own configuration, which judges the kit's DRC, an LVS match, signoff's LEF
+check and one row on the extraction at the four corners: `signoff/gon_core.toml` (four BB pulses for
+four CK edges), `signoff/gon_fcap.toml` (band 1's amplitude) and `signoff/gon_bsw.toml` (band 2's
+amplitude, with Magic's resistance extraction).
 
-The pulse and its spectrum at tt in band 1, extracted core (`make pulse` redraws it):
+The pulse and its spectrum at tt in band 1, on the three extractions (`make pulse` redraws it):
 
 ![Pulse and spectrum at tt](doc/pulse_tt.png)
 
-The drawn core (`make layout`; the picture is drawn by `layout/gon_core.py --png`):
+The macro's floorplan (`make floorplan`, which also checks that nothing lies under an inductor's
+keep-out): the kit's four inductor cells with their keep-outs in a row along the top, and gon_core,
+gon_bsw and gon_fcap below a wiring channel. The floorplan is not a signed-off cell, and the inductors stay
+lumped models in every simulation.
 
-![gon_core layout](doc/gon_core_layout.png)
+![Floorplan of the macro](doc/floorplan.png)
 
-| Part | Area | Source |
+| Part | Area (mm2) | Source |
 |---|---|---|
-| Drawn core, gon_core | gon_core.area_um2 of the same run | build/gds/gon_core.gds |
-| Filter capacitors (four cap_cmim) | 1654 um2 | drawn sizes in cells/gon_bpf.spice |
-| Band banks and the switch-gate capacitor (three cap_cmim) | 1372 um2 | drawn sizes in cells/gon_bsw.spice |
-| VDD decoupling beside the driver (20 cap_cmim of 75 um, 168 pF) | 0.113 mm2 | drawn sizes in cells/gon_bpf.spice |
-| Inductors (two 0.6 nH, 0.94 nH, 1.09 nH) | about 0.08 mm2 | estimate for planar spirals of 120 to 160 um, not drawn |
+| gon_fcap, the filter capacitors and the decoupling, drawn | 0.0579 | build/gds/gon_fcap.gds |
+| gon_core, drawn | 0.0062 | build/gds/gon_core.gds |
+| gon_bsw, the band banks, drawn | 0.0020 | build/gds/gon_bsw.gds |
+| Four inductor cells (two 0.6 nH, 0.937 nH, 1.09 nH) with their keep-outs | 0.0798 | the kit's inductor2 in the floorplan |
+| Macro, the floorplan's bounding box (562.3 um by 369.4 um) | 0.208 | `make floorplan` |
 
 The design's own rows (BB peak, driver and bank-switch device voltages, the banks' lowest plate
 voltage, band 2's separation from band 1, the first pulse after a change of BAND, CKD's margin over
@@ -117,8 +122,9 @@ not met, is listed in `signoff/pending`. `make crossings` runs the pulse, standb
 benches in both bands at six crossings outside CI, and the model at tt_cold and ff_cold, and writes
 `doc/crossings.md`; `make sweeps` redoes the
 width and decoupling sweeps in `doc/tau_sweep.csv` and `doc/decap_sweep.csv`, and
-`make band2-sweep` the band-2 sweep in `sizing/tables/band2.csv`. The decoupling is 20 capacitors
-because at 16 the BB peak at ss_hot_bcs was 0.970 VDD (one run of the sweep's copy).
+`make band2-sweep` the band-2 sweep in `sizing/tables/band2.csv`. The decoupling is eight sites of a
+75 um MIM over sg13_hv MOS capacitors, the fewest that keep the BB peak at ss_hot_bcs where the 20
+MIMs before them did (0.9718 against 0.9723 VDD in the sweep, with the MOS channel resistance added).
 
 ## Setting up
 
@@ -134,16 +140,21 @@ Simulate the macro at typical and plot its pulse and spectrum into `doc/pulse_tt
 
     make pulse
 
-Draw the core into `build/gds/gon_core.gds`. The script runs in `build/venv`, a virtual environment
-of the kit's Python (`PYTHON_EXE`, which has KLayout's module for the kit's PCells) with gdstk 1.0.2
-from PyPI, which `make layout` installs on first use:
+Draw the three cells into `build/gds` (gon_core, gon_fcap and gon_bsw) and write their LEFs into
+`build/lef` with Magic. The scripts run in `build/venv`, a virtual environment of the kit's Python
+(`PYTHON_EXE`, which has KLayout's module for the kit's PCells) with gdstk 1.0.2 from PyPI, which
+`make layout` installs on first use. `make floorplan` then places the macro and redraws
+`build/floorplan.png` (`make floorplan FLOORPLAN_PNG=doc/floorplan.png` for the committed picture):
 
     make layout
 
-Run the tests, which are the unit tests of the measurement code and the model, the layout, and
-then both sign-off configurations whole (`signoff/gon_core.toml` for the drawn core,
-`signoff/gonatra.toml` for the macro, with the logic's benches and flow); it takes about 21 minutes
-on 8 cores:
+An xschem symbol of the macro, `xschem/gon_top.sym`, has the pins of `cells/gon_top.spice` in their
+order (CK, BAND, OUT, VDD, VSS).
+
+Run the tests, which are the unit tests of the measurement code, the model and the symbol, the
+layout and floorplan, and then the four sign-off configurations whole (`signoff/gon_core.toml`,
+`signoff/gon_fcap.toml` and `signoff/gon_bsw.toml` for the drawn cells, `signoff/gonatra.toml` for the
+macro, with the logic's benches and flow); it takes about MAKE_TEST_MINUTES minutes on 8 cores:
 
     make test
 
@@ -157,8 +168,9 @@ results block from the last `make signoff`; it refuses a run that lacks a bench,
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block; gon_core is the drawn core, gon_top the macro |
-| layout | the gdstk script that draws gon_core from the kit's PCells |
+| cells | one SPICE subcircuit a block; gon_core, gon_fcap and gon_bsw are drawn, gon_bpf holds the inductors and gon_fcap, gon_top is the macro |
+| layout | the gdstk scripts that draw gon_core, gon_fcap and gon_bsw from the kit's PCells, the LEF script and the floorplan |
+| xschem | the symbol of gon_top |
 | benches | ngspice decks of the sign-off benches, and the d_cosim bench of the logic and the macro |
 | model | the Python model and its command bench |
 | rtl | gon_mod, and gon_macro, the macro's behavioural model |

@@ -380,38 +380,84 @@ after reset, on the RTL and on the Yosys gate netlist, where an unreset register
 and a 5% derate on a die of 145 um by 145 um, and times the routed result at each corner alone. A
 d_cosim run drives the transistor macro's CK and BAND from gon_mod for one OOK byte.
 
-## Area
+## Area and views
 
-| Part | Area | Source |
+The macro is placed by `make floorplan` (layout/floorplan.py), which puts the three drawn cells and
+the kit's inductor cells (inductor2) in two rows around a wiring channel, joins the pins with straight
+TopMetal1 and TopMetal2 wires, and checks that nothing lies under an inductor's keep-out. The
+floorplan is not a signed-off cell: no DRC, LVS or extraction runs on it, and the inductors stay the
+lumped model of Q = 10 in every simulation. The kit's inductor2 in this installation does not update
+its own inductance estimate (lEstim) with its geometry, so each spiral is sized with the current-sheet
+expression for octagonal spirals (Mohan et al., "Simple accurate expressions for planar spiral
+inductances", IEEE Journal of Solid-State Circuits, 1999). D keeps two 0.6 nH inductors in parallel,
+because a single 0.3 nH one would lie below the 0.4 to 1.5 nH that the specification allows.
+
+![Floorplan of the macro](floorplan.png)
+
+| Part | Size (um) | Area (mm2) |
 |---|---|---|
-| Drawn core, gon_core | gon_core.area_um2 of the core's sign-off run | build/gds/gon_core.gds |
-| Filter capacitors (four cap_cmim) | 1654 um2 | drawn sizes in cells/gon_bpf.spice |
-| Band banks and the switch-gate capacitor (three cap_cmim) | 1372 um2 | drawn sizes in cells/gon_bsw.spice |
-| VDD decoupling beside the driver (20 cap_cmim of 75 um, 168 pF) | 0.113 mm2 | drawn sizes in cells/gon_bpf.spice |
-| Inductors (two 0.6 nH, 0.94 nH, 1.09 nH) | about 0.08 mm2 | estimate for planar spirals of 120 to 160 um, not drawn |
-| gon_mod, routed by the stock flow | 0.021 mm2 (145 um by 145 um die, mostly the power ring's margin) | flow/config.mk |
+| gon_fcap, filter capacitors and decoupling (drawn) | 343.7 by 168.6 | 0.0579 |
+| gon_core (drawn) | 86.2 by 72.5 | 0.0062 |
+| gon_bsw, band banks (drawn) | 71.8 by 28.0 | 0.0020 |
+| XL1, XL2, 0.6 nH each, with keep-out | 147.8 by 148.8 | 0.0220 each |
+| XLS, 1.09 nH, with keep-out | 136.8 by 137.8 | 0.0188 |
+| XLP, 0.937 nH, with keep-out | 129.8 by 130.8 | 0.0170 |
+| Parts together | | 0.146 |
+| Macro, bounding box of the floorplan | 562.3 by 369.4 | 0.208 |
+| gon_mod, routed by the stock flow (apart from the macro) | 145 by 145 | 0.021 |
+
+The figures are those that `make floorplan` printed on the cells as they land. The four inductors
+lie in a row above a 52 um wiring channel, with gon_core, gon_bsw and gon_fcap below it. The D wire
+(a 152 um TopMetal2 trunk 8 um wide with five branches) is estimated at 32 fF and the OUT wire (a
+362 um trunk along the inductors to the pad) at 38 fF from the kit's extraction rules, and
+cells/gon_bpf.spice carries both as wire loads. The floorplan chooses its arrangement by area alone
+among those whose wires keep their spacing and keep-outs, so it does not follow the loads.
+
+The decoupling is eight sites, each a 75 um cap_cmim over 62 sg13_hv NMOS fingers of 35.5 um by
+2 um (gate on VDD), about 8.4 pF of MIM and 19.6 pF of MOS a site at tt and 1.2 V. The decoupling
+sweep (`make sweeps`, `doc/decap_sweep.csv`), run with the fingers' channel resistance added, shows
+eight sites to be the fewest that keep bb_peak at ss_hot_bcs within 0.001 VDD of the 20 MIMs of 75 um
+that it replaces (0.9718 against 0.9723). The hv gate oxide does not leak.
+
+| View | File | Made by |
+|---|---|---|
+| GDS of each drawn cell | build/gds/gon_core.gds, gon_fcap.gds, gon_bsw.gds | `make layout` |
+| LEF of each drawn cell, CLASS BLOCK | build/lef/gon_core.lef, gon_fcap.lef, gon_bsw.lef | `make layout` (Magic, from the GDS) |
+| xschem symbol of gon_top, pins CK BAND OUT VDD VSS | xschem/gon_top.sym | committed |
+| SPICE netlist of the macro | cells/gon_top.spice and the cells it instantiates | committed |
 
 ## Verification
 
-`make test` runs the unit tests, draws the core and runs both sign-off configurations whole. The
-core's own configuration checks the kit's DRC, LVS and four BB pulses on the extraction. The
-macro's configuration runs every bench above at the five corners and in both bands, the width
-sigma over 30 and 120 fixed-seed mismatch samples at tt, the band change at tt and ss_cold, and the
-model, logic, flow and d_cosim benches. Each planted fault is a patch applied to a copy, and each
-must make its row fail.
+`make test` runs the unit tests, draws the three cells and their LEFs, places the floorplan and runs
+the four sign-off configurations whole. Each drawn cell has its own configuration, in which the
+kit's DRC, an LVS match, signoff's LEF check and one row on the extraction are judged at the four
+corners: gon_core (four BB pulses for four CK edges), gon_fcap (band 1's amplitude) and gon_bsw
+(band 2's amplitude, with Magic's resistance extraction). In those three the other cells are
+schematic. The macro's configuration runs every bench above on the three extractions (gon_bsw's
+capacitance-only one) at the five corners and in both bands, the width sigma over 30 and 120 fixed-seed mismatch samples at tt, the
+band change at tt and ss_cold, and the model, logic, flow and d_cosim benches. A unit test netlists
+a schematic that uses the xschem symbol and checks the instance's pin order. Each planted fault is a
+patch applied to a copy, and each must make its row or check fail.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| coupling_grounded | the filter's series capacitor taken to ground | function_tt |
 | series_inductor_slip | the filter's series inductor toward OUT entered as 10.9 nH instead of 1090 pH | pulse_vpp |
-| bank_switch_wrong_inverter | the drain bank's switch gate taken from the first inverter, so that bank is at D in band 1 and open in band 2 | band2_separation |
+| output_capacitor_slip | the last shunt capacitor entered, and drawn, ten times too wide | band2_vpp (0.674 V at ss_hot) |
+| coupling_grounded | the filter's series capacitor entered from D to ground | LVS of gon_fcap |
+| bank_switch_wrong_inverter | the drain bank's switch gate taken from the first inverter | LVS of gon_bsw |
 | ppm_slot_late | the late PPM slot one clock late | logic_bench |
-| layout_gate_open | a gate jumper of the edge combiner left out of the layout | LVS of the core |
+| layout_gate_open | a gate jumper of the edge combiner left out of the layout | LVS of gon_core |
 | measure_* (seven) | slips in the measurement code | its unit tests |
 
 series_inductor_slip also moves the model's E_P, so it shows in the model's figures as well as the
-transistors'.
+transistors'. The output-capacitor slip was not caught while the filter's capacitors were schematic
+(0.737 Vpp at ss_hot in band 1 against 0.7). On the drawn design it leaves band 1 at 0.739 Vpp at
+ss_hot and band 2 at 0.674 Vpp there and 0.692 Vpp at ss_hot_bcs, so band2_vpp catches it (a run of
+the macro's pulse bench on a copy with the patch, its cells redrawn and extracted). The two netlist
+slips in drawn cells are no longer simulated, because the benches take the cells' extractions, so
+their LVS is what catches them.
 
-Not run: resistance extraction, the kit's antenna and density rules on the core, a gate-level
-simulation of the routed logic, and the FCC peak limit. The filter, its inductors, the band banks
-and the decoupling are schematic.
+Not run: the kit's antenna and density rules, resistance extraction of gon_core and gon_fcap (gon_fcap's
+straps are estimated in its layout script), a gate-level simulation of the routed
+logic, the FCC peak limit, and any check of the floorplan beyond its keep-outs. The inductors and
+the wires between the cells are schematic, the wires with the floorplan's estimated loads.

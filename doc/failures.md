@@ -205,6 +205,45 @@ VDDV and a 1 um by 0.45 um NMOS for VSSV. From 10 ns after EN falls, VDDV and VS
 and 8 mV of their supplies at every corner on the extraction. Idle power rose by 0.01 nW at tt and
 by 0.02 uW at ff_hot, because the gated stages now leak from full rails.
 
+## MOS decoupling that did nothing at the pulse's frequencies
+
+The first decoupling site put each sg13_hv MOS capacitor in the netlist as one instance of 170
+fingers (w=1700u ng=170). VDD then dipped 147 mV at tt instead of 75 mV, and the cell's impedance
+showed 181 pF at 100 MHz but only 92 pF at 1 GHz. The kit's hv NMOS model adds a fixed gate
+resistance of 35 ohm to every instance (rgo), however many fingers it has, so each site's MOS sat
+behind 35 ohm. Magic extracts each drawn finger as its own device, each with its own 35 ohm, so the
+extraction would have behaved far better than the schematic. Each site is now one finger size with
+m (kit devices only), which gives the schematic the same gate resistance as the extraction. The
+channel's own resistance, which the quasi-static model leaves out, is added in the decoupling sweep.
+
+## Extracted decoupling that doubled every macro run
+
+Drawn as four rows of 31 fingers of 17.75 um a site, gon_fcap extracted to 992 hv MOS devices, and
+one pulse run of the macro at tt took 84 s against 35 s without them. The fingers are now 35.5 um
+long in two rows a site, with a ptap on both sides of each row for latch-up, so the cell extracts to
+496 devices with the same gate area. The longer fingers raise the model's gate resistance from about
+0.4 to 1.0 ohm a site, and vpp at tt fell from 1.641 to 1.628 V (gon_fcap's own configuration,
+schematic core).
+
+## Band 1 lowered by the drawn banks
+
+The drawn bank plates carry 108 fF (at D) and 66 fF (at P) to VSS from their Metal5 and straps, which
+raise the open residual of each bank in band 1. The upper -10 dB edge of band 1 at tt fell from 8.73
+to 8.51 GHz and its amplitude by about 1%, with every row still met. The fixed capacitors were not
+retuned.
+
+## Operating point and step lost on the drawn passives
+
+The first whole run with all three cells extracted failed two rows. The model bench's standby run
+at ss_cold in band 2 lost its operating point with CK high (gmin and source stepping both failed)
+and fell back to a transient, which the bench refuses. With gon_bsw's capacitance-only extraction in
+place of its RC extraction, whose straps are milliohm resistors, the same run converged, so the
+macro's configuration takes gon_bsw's capacitance alone and gon_bsw's own configuration keeps the RC
+extraction for the bank's row. The strap resistance is 0.29 ohm at D and 0.39 ohm at P against
+2.2 and 3.8 ohm of switch at ss_hot. The d_cosim run stopped on a too-small step at 185 ns with a
+20 ps step limit, with and without the decoupling's MOS devices; with a 10 ps limit it ran through,
+with no slot error.
+
 ## Netlist and deck slips
 
 - A comment after a device on the same line started with `*`, which ngspice does not take as a
