@@ -46,40 +46,42 @@ operating conditions and the results over corners in both bands.
 
 ## Results
 
-The results come from one `make test` run in the work tree at 9f52bd6 (2026-12-22), the same run
-that fills the datasheet's generated block. The macro's benches simulate the drawn
-core's C-only extraction; the filter, the band banks, the inductors and the decoupling are
-schematic with their estimated wire loads. The model's rows come from the model. ss_hot_bcs is ss
-at 85 C and 1.08 V with bcs passives, run as a fifth corner.
+The results come from one run of `.ci/run` (`make test`) on a fresh clone at a65b28f (2026-12-22),
+the same run that fills the datasheet's generated block. The macro's benches simulate the three
+drawn cells' extractions (gon_core and gon_fcap with capacitance, gon_bsw with capacitance only
+here and with resistance in its own configuration); the inductors stay lumped models of Q = 10 and
+the wires between the cells carry the floorplan's estimated loads, which is why signoff labels the
+figures schematic. The model's rows come from the model. ss_hot_bcs is ss at 85 C and 1.08 V with
+bcs passives, run as a fifth corner.
 
 | Figure | Band | tt | ss_hot | ss_cold | ff_hot | ss_hot_bcs | Specification |
 |---|---|---|---|---|---|---|---|
 | Pulses for four CK edges | 1 | 4 | 4 | 4 | 4 | 4 | 4 |
 | Pulses for four CK edges | 2 | 4 | 4 | 4 | 4 | 4 | 4 |
-| Amplitude (Vpp) | 1 | 1.65 | 0.95 | 1.04 | 1.97 | 0.94 | at least 0.7 |
+| Amplitude (Vpp) | 1 | 1.62 | 0.93 | 1.02 | 1.93 | 0.94 | at least 0.7 |
 | Amplitude (Vpp) | 2 | 1.35 | 0.78 | 0.85 | 1.62 | 0.80 | at least 0.7 |
-| Pulse energy E_P (pJ) | 1 | 1.55 | 0.55 | 0.65 | 2.12 | 0.51 | at least 0.3 |
-| Pulse energy E_P (pJ) | 2 | 1.29 | 0.46 | 0.55 | 1.77 | 0.45 | at least 0.3 |
-| -10 dB band (GHz) | 1 | 3.76 to 8.73 | 3.51 to 8.10 | 3.53 to 8.16 | 3.98 to 9.13 | 3.90 to 8.70 | inside 3.1 to 10.6, at least 2 wide |
-| -10 dB band (GHz) | 2 | 3.61 to 7.50 | 3.39 to 7.02 | 3.40 to 7.05 | 3.80 to 7.82 | 3.74 to 7.63 | inside 3.1 to 10.6, at least 2 wide; upper edge at most 7.8 at tt |
-| Wake-up, CK to OUT peak (ns) | 1 | 0.85 | 1.26 | 1.25 | 0.67 | 1.25 | at most 2 |
-| Wake-up, CK to OUT peak (ns) | 2 | 0.87 | 1.28 | 1.27 | 0.68 | 1.26 | at most 2 |
-| First pulse 1 us after BAND moves (Vpp) | 1 | 1.64 |  | 1.03 |  |  | own row, at least 0.7 at tt and ss_cold |
-| First pulse 1 us after BAND moves (Vpp) | 2 | 1.34 |  | 0.84 |  |  | own row, at least 0.7 at tt and ss_cold |
-| Standby power P0Hz (uW) | 1 | 0.117 |  |  | 7.34 |  | at most 5 at tt; stretch 20 at ff_hot |
-| Standby power P0Hz (uW) | 2 | 0.121 |  |  | 6.11 |  | at most 5 at tt; stretch 20 at ff_hot |
+| Pulse energy E_P (pJ) | 1 | 1.55 | 0.55 | 0.65 | 2.11 | 0.52 | at least 0.3 |
+| Pulse energy E_P (pJ) | 2 | 1.29 | 0.46 | 0.55 | 1.78 | 0.45 | at least 0.3 |
+| -10 dB band (GHz) | 1 | 3.70 to 8.51 | 3.47 to 7.92 | 3.49 to 7.98 | 3.91 to 8.88 | 3.84 to 8.50 | inside 3.1 to 10.6, at least 2 wide |
+| -10 dB band (GHz) | 2 | 3.58 to 7.47 | 3.36 to 7.00 | 3.38 to 7.03 | 3.76 to 7.80 | 3.71 to 7.61 | inside 3.1 to 10.6, at least 2 wide; upper edge at most 7.8 at tt |
+| Wake-up, CK to OUT peak (ns) | 1 | 0.86 | 1.26 | 1.26 | 0.67 | 1.25 | at most 2 |
+| Wake-up, CK to OUT peak (ns) | 2 | 0.87 | 1.28 | 1.27 | 0.68 | 1.27 | at most 2 |
+| First pulse 1 us after BAND moves (Vpp) | 1 | 1.61 |  | 1.02 |  |  | own row, at least 0.7 at tt and ss_cold |
+| First pulse 1 us after BAND moves (Vpp) | 2 | 1.34 |  | 0.85 |  |  | own row, at least 0.7 at tt and ss_cold |
+| Standby power P0Hz (uW) | 1 | 0.118 |  |  | 7.35 |  | at most 5 at tt; stretch 20 at ff_hot |
+| Standby power P0Hz (uW) | 2 | 0.122 |  |  | 6.10 |  | at most 5 at tt; stretch 20 at ff_hot |
 | Dynamic energy E_AC (pJ) | 1 | 16.8 |  |  |  |  | at most 30 at tt |
 | Dynamic energy E_AC (pJ) | 2 | 16.8 |  |  |  |  | at most 30 at tt |
-| Baseband width sigma, 30 and 120 samples (ps) | 1 | 0.66, 0.67 |  |  |  |  | at most 5 at tt |
-| Efficiency at 1 Mpulse/s, model (%) | 1 | 8.42 | 4.38 | 5.01 | 7.14 | 4.30 | stretch, at least 1.5 |
-| Efficiency at 1 Mpulse/s, model (%) | 2 | 7.24 | 3.76 | 4.33 | 6.46 | 3.83 | stretch, at least 1.5 |
-| Model E_P against the transistors' (%) | 1 | 8.3 | 1.1 | 4.0 | 5.0 | 0.9 | at most 20 |
-| Model E_P against the transistors' (%) | 2 | 4.9 | 1.2 | 1.4 | 1.3 | 0.3 | at most 20 |
+| Baseband width sigma, 30 and 120 samples (ps) | 1 | 0.65, 0.66 |  |  |  |  | at most 5 at tt |
+| Efficiency at 1 Mpulse/s, model (%) | 1 | 8.46 | 4.40 | 5.05 | 7.20 | 4.40 | stretch, at least 1.5 |
+| Efficiency at 1 Mpulse/s, model (%) | 2 | 7.26 | 3.76 | 4.34 | 6.47 | 3.90 | stretch, at least 1.5 |
+| Model E_P against the transistors' (%) | 1 | 7.6 | 0.9 | 3.6 | 3.7 | 1.1 | at most 20 |
+| Model E_P against the transistors' (%) | 2 | 4.6 | 1.6 | 1.0 | 1.6 | 0.7 | at most 20 |
 
-The model bench was also run once outside CI on the final design, by `signoff sim` on the extracted core
-with the crossings' configurations of ff at 85 C and 1.08 V with bcs passives (ff_hot_low) and tt at
--20 C and 1.2 V (tt_cold). Its E_P was within 7.53% of the transistors' in band 1 and 4.11% in band 2
-at ff, 85 C and 1.08 V, and within 8.47% and 5.32% at tt and -20 C.
+The crossings run (`make crossings`, `doc/crossings.md`) on the drawn passives did not finish
+cleanly: its startup runs timed out beside another whole run, and at ss_cold_bcs the pulse and
+standby benches lost their operating point before the idle balance's rshunt was lowered to 1e12 ohm.
+It is listed in `signoff/pending` for a rerun.
 
 | Modulation logic, same run | Result | Specification |
 |---|---|---|
@@ -154,7 +156,7 @@ order (CK, BAND, OUT, VDD, VSS).
 Run the tests, which are the unit tests of the measurement code, the model and the symbol, the
 layout and floorplan, and then the four sign-off configurations whole (`signoff/gon_core.toml`,
 `signoff/gon_fcap.toml` and `signoff/gon_bsw.toml` for the drawn cells, `signoff/gonatra.toml` for the
-macro, with the logic's benches and flow); it takes about MAKE_TEST_MINUTES minutes on 8 cores:
+macro, with the logic's benches and flow); it takes about 46 minutes on 8 cores:
 
     make test
 
