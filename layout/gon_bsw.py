@@ -135,6 +135,16 @@ def draw_bank(name, cap_size, switch_size, kind, height):
 
 # plate bias: the diode outside, the follower toward the middle, the plate pad between them
 
+def drains_to(cell, inverter, names, level):
+    # each drain strip on Metal2 up or down to a Metal3 line at level, with its vias
+    for name in names:
+        for centre in inverter[name]["drains"]:
+            x0, x1 = centre - kit.STRIP / 2, centre + kit.STRIP / 2
+            y0, y1 = inverter[name]["active"][1], inverter[name]["active"][3]
+            kit.rect(cell, "Metal2", x0, min(y0, level[0]), x1, max(y1, level[1]))
+            kit.vias(cell, "Metal2", x0, level[0], x1, level[1])
+
+
 def draw_bias(follower_size, diode_size, kind, level, vdd_level, bandb_level):
     cell = gdstk.Cell("gon_bsw_bias")
     diode = single(cell, kind, diode_size, 0.0, top=level)
@@ -249,21 +259,11 @@ def draw_bsw():
     kit.rect(top, "Metal2", band[0], 0, band[1], gate_level[0] - 0.05)
 
     # bandb: first inverter's drains and the second jumper on a Metal3 line
-    for name in ("XMI1N", "XMI1P"):
-        for centre in inverter[name]["drains"]:
-            x0, x1 = centre - kit.STRIP / 2, centre + kit.STRIP / 2
-            y0, y1 = inverter[name]["active"][1], inverter[name]["active"][3]
-            kit.rect(top, "Metal2", x0, min(y0, bandb_level[0]), x1, max(y1, bandb_level[1]))
-            kit.vias(top, "Metal2", x0, bandb_level[0], x1, bandb_level[1])
+    drains_to(top, inverter, ("XMI1N", "XMI1P"), bandb_level)
     kit.stack(top, "Metal1", "Metal3", column_b - 0.7, bandb_level[0], column_b - 0.3, bandb_level[1])
 
     # gate: second inverter's drains onto the Metal3 gate line
-    for name in ("XMI2N", "XMI2P"):
-        for centre in inverter[name]["drains"]:
-            x0, x1 = centre - kit.STRIP / 2, centre + kit.STRIP / 2
-            y0, y1 = inverter[name]["active"][1], inverter[name]["active"][3]
-            kit.rect(top, "Metal2", x0, min(y0, gate_level[0]), x1, max(y1, gate_level[1]))
-            kit.vias(top, "Metal2", x0, gate_level[0], x1, gate_level[1])
+    drains_to(top, inverter, ("XMI2N", "XMI2P"), gate_level)
 
     # plate bias at both ends, the followers' gates on the bandb line
     bias, at_bias = draw_bias(size["XMBD"], size["XMDD"], kinds["XMBD"], height - EDGE_RAIL - 0.6, tap, bandb_level)
