@@ -13,7 +13,7 @@ XMI1P ckb1 CK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        ; small input load o
 XMI1N ckb1 CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; half the pmos for equal edges
 XMI2P ckd2 ckb1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1     ; long l, the set pulse lasts about 0.5 ns, under ck's 1 ns least high time
 XMI2N ckd2 ckb1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1     ; long l, as its pmos
-XMI3P ckdl ckd2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1     ; long l; ckdl is ck delayed and inverted
+XMI3P ckdl ckd2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1     ; long l; ckdl is ck delayed and inverted, and its rise after ck falls sets ck's least low time of 1.5 ns
 XMI3N ckdl ckd2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1     ; long l, as its pmos
 
 * set pulse = ck and ckdl

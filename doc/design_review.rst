@@ -64,7 +64,8 @@ Review of the plan
      - The drain rings 0.5 to 1.3 V above VDD after the pulse, above the sg13_lv ratings at ff_hot.
      - breaks reliability
      - An sg13_lv cascode with its gate on VDD (an sg13_hv cascode gives too little current at a
-       1.2 V gate). The rows hold each device's drain-source and drain-gate voltage.
+       1.2 V gate). The rows hold the design's own limits of 2.0 V drain-source and 1.65 V
+       drain-gate, above the kit's sg13_lv VDS_MAX of 1.6 V.
      - drain_max, drain_gate_max at ff_hot (pulse bench)
    * - 8
      - A plain pulse total reads 4 for a missed edge plus a stray pulse.
@@ -413,6 +414,12 @@ come; until then each stands in ``signoff/pending``.
        shape, and the macro's area is taken from it. D keeps two 0.6 nH inductors, because a
        single 0.3 nH one lies below the specification's 0.4 to 1.5 nH.
      - ``make floorplan``
+   * - 41
+     - A 1 ns CK low after a 9 ns high makes no pulse at ss_hot: the edge detector's delayed CK
+       has not recovered.
+     - lost pulses inside the stated conditions
+     - Least CK low time 1.5 ns; circuit unchanged.
+     - lowtime bench, both bands
 
 Changes to the architecture during the first cut
 -------------------------------------------------

@@ -47,6 +47,23 @@ MACRO_ROWS = (
     ("vssv_off", None, "VSSV from VSS, 10 ns after EN falls and later (mV)", "{:.1f}"),
     ("dynamic_energy", "band2_dynamic_energy", "Dynamic energy E_AC (pJ)", "{:.1f}"),
     ("band_change_vpp", "band2_change_vpp", "First pulse 1 us after BAND moves into the band (Vpp)", "{:.2f}"),
+    ("lowtime_pulses", "band2_lowtime_pulses", "CK edge 1.5 ns after a 9 ns high: pulses for it and the edge before",
+     "{:.0f}"),
+    ("lowtime_vpp", "band2_lowtime_vpp", "CK edge 1.5 ns after a 9 ns high: amplitude (Vpp)", "{:.2f}"),
+    ("lowtime_energy", "band2_lowtime_energy", "CK edge 1.5 ns after a 9 ns high: E_P (pJ)", "{:.2f}"),
+    ("lowtime_band_low", "band2_lowtime_band_low", "CK edge 1.5 ns after a 9 ns high: lower -10 dB edge (GHz)",
+     "{:.2f}"),
+    ("lowtime_band_high", "band2_lowtime_band_high", "CK edge 1.5 ns after a 9 ns high: upper -10 dB edge (GHz)",
+     "{:.2f}"),
+    ("lowtime_band_width", "band2_lowtime_band_width", "CK edge 1.5 ns after a 9 ns high: -10 dB bandwidth (GHz)",
+     "{:.2f}"),
+    ("lowtime_wake_up", "band2_lowtime_wake_up", "CK edge 1.5 ns after a 9 ns high: wake-up (ns)", "{:.2f}"),
+    ("lowtime_1ns_pulses", "band2_lowtime_1ns_pulses",
+     "CK edge 1 ns after a 9 ns high, outside the conditions: pulses for it and the edge before, stretch row", "{:.0f}"),
+    ("lowtime_1ns_vpp", "band2_lowtime_1ns_vpp",
+     "CK edge 1 ns after a 9 ns high, outside the conditions: amplitude in its window (Vpp), stretch row", "{:.2f}"),
+    ("lowtime_1ns_energy", "band2_lowtime_1ns_energy",
+     "CK edge 1 ns after a 9 ns high, outside the conditions: energy in its window (pJ), stretch row", "{:.2f}"),
 )
 SCALES = {"switch_release": 1e6}
 

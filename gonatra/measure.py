@@ -14,7 +14,8 @@ WINDOW = 4e-9
 LOBE_SHARE = 0.25
 DEAD_OUT = 0.05
 TRAIN_EDGES = 4
-BENCHES = ("pulse", "train", "startup")
+LOW_TIME_EDGES = 2
+BENCHES = ("pulse", "train", "startup", "lowtime")
 FALLBACK = "Transient op started"
 
 
@@ -40,6 +41,13 @@ class Train(NamedTuple):
 class Windows(NamedTuple):
     vpp_min: float
     ep_min_pj: float
+
+
+class LowTime(NamedTuple):
+    pulses: int
+    low_ns: float
+    vpp: float
+    ep_pj: float
 
 
 class Startup(NamedTuple):
@@ -248,6 +256,26 @@ def window_levels(time, ck, out, vdd, load=LOAD_OHMS):
     return Windows(float(vpp.min()), float(energy.min()))
 
 
+def measure_low_time(time, ck, out, bb, vdd, load=LOAD_OHMS):
+    # two CK rising edges: pulses counted over both, as in the train, and the second edge's low
+    # time and window
+    time, ck, out, bb = (np.asarray(values, dtype=float) for values in (time, ck, out, bb))
+    counted = count_pulses(time, ck, out, bb, vdd, edge_count=LOW_TIME_EDGES)
+    edges, ends = windows(time, ck, vdd)
+    times, rising = crossings(time, ck, vdd / 2)
+    falls = times[~rising & (times > edges[0]) & (times < edges[1])]
+    if len(falls) != 1:
+        raise WaveformError(f"CK falls {len(falls)} times between its two rising edges, not once")
+    inside = (time >= edges[1]) & (time <= ends[1])
+    energy = np.trapezoid(out[inside] ** 2, time[inside]) / load
+    return LowTime(
+        pulses=counted.pulses,
+        low_ns=float(edges[1] - falls[0]) * 1e9,
+        vpp=float(np.ptp(out[inside])),
+        ep_pj=float(energy) * 1e12,
+    ), falls[0]
+
+
 def measure_startup(time, ck, out, bb, vdd):
     time, ck, out, bb = (np.asarray(values, dtype=float) for values in (time, ck, out, bb))
     edges, ends = windows(time, ck, vdd)
@@ -289,6 +317,7 @@ def main(argv=None):
         "pulse": "single-pulse figures of one CK rising edge",
         "train": "pulses counted over the train bench's CK rising edges, and the least pulse in its windows",
         "startup": "pulses before and after the first CK rising edge",
+        "lowtime": "pulses counted over two CK rising edges, and the second edge's low time, window and pulse",
         "op": "only the check that the run's operating point converged",
     }
     checker = benches.add_parser("op", help=about["op"], description=about["op"])
@@ -302,6 +331,10 @@ def main(argv=None):
         command.add_argument("--suffix", default="", help="appended to each figure's name")
         if bench != "pulse":
             command.add_argument("--bb", default="v(bb)", help="vector of the baseband pulse")
+        if bench == "lowtime":
+            command.add_argument(
+                "--window-only", action="store_true",
+                help="leave out the second pulse's band and wake-up, for a case that may make no pulse")
 
     # a bare FILE is the pulse bench, so older post scripts keep working
     argv = list(sys.argv[1:] if argv is None else argv)
@@ -348,6 +381,13 @@ def main(argv=None):
         elif arguments.bench == "train":
             counted = count_pulses(time, ck, out, column(columns, arguments.bb), vdd, edge_count=TRAIN_EDGES)
             figures = counted._asdict() | window_levels(time, ck, out, vdd)._asdict()
+        elif arguments.bench == "lowtime":
+            counted, fall = measure_low_time(time, ck, out, column(columns, arguments.bb), vdd)
+            figures = counted._asdict()
+            if not arguments.window_only:
+                after = time >= fall
+                second = measure_pulse(time[after], ck[after], out[after], vdd=vdd)
+                figures |= {name: getattr(second, name) for name in ("f_lo_ghz", "f_hi_ghz", "bw_ghz", "wake_ns")}
         else:
             figures = measure_startup(time, ck, out, column(columns, arguments.bb), vdd)._asdict()
     except (OSError, WaveformError) as error:

@@ -4,7 +4,7 @@ module gon_macro #(
   parameter real WAKE_NS = 1.0,
   parameter real WIDTH_NS = 0.5,
   parameter real MIN_HIGH_NS = 1.0,
-  parameter real MIN_LOW_NS = 1.0,
+  parameter real MIN_LOW_NS = 1.5,
   parameter real MIN_PERIOD_NS = 10.0,
   parameter real SETTLE_NS = 1000.0
 ) (

@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from gonatra.measure import (
-    Startup, Train, WaveformError, band_edges, count_pulses, main, measure_pulse, measure_startup, read_waveforms,
-    spectrum, window_levels)
+    LowTime, Startup, Train, WaveformError, band_edges, count_pulses, main, measure_low_time, measure_pulse,
+    measure_startup, read_waveforms, spectrum, window_levels)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -528,6 +528,53 @@ def test_startup_record_must_cover_the_first_window():
     kept = time <= STARTUP_EDGES[0] + 2e-9
     with pytest.raises(WaveformError, match="after the first CK edge"):
         measure_startup(time[kept], ck[kept], out[kept], bb[kept], VDD)
+
+
+# low time: a rising edge after a 9 ns high and a short low
+
+LOW_EDGES = (1e-9, 11.5e-9)
+LOW_HIGHS = (9e-9, 10e-9)
+LOW_STOP = 17.5e-9
+
+
+def low_time(out=None):
+    return train(out, edges=LOW_EDGES, highs=LOW_HIGHS, stop=LOW_STOP)
+
+
+def test_low_time_figures():
+    figures, fall = measure_low_time(*low_time(), VDD)
+    assert figures.pulses == 2
+    assert figures.low_ns == pytest.approx(1.5, abs=1e-3)
+    assert fall == pytest.approx(LOW_EDGES[0] + LOW_HIGHS[0] + 50e-12, abs=1e-12)
+    assert figures.vpp == pytest.approx(gaussian_vpp(), rel=2e-3)
+    assert figures.ep_pj == pytest.approx(gaussian_energy() * 1e12, rel=2e-3)
+
+
+def test_low_time_edge_without_its_pulse():
+    figures, _ = measure_low_time(*low_time(out=fired(LOW_EDGES[:1])), VDD)
+    assert figures.pulses == 1
+    assert figures.vpp < 1e-3 and figures.ep_pj < 1e-6
+
+
+def test_low_time_needs_two_edges():
+    time, ck, out, bb = low_time()
+    kept = time <= LOW_EDGES[1] - 0.5e-9
+    with pytest.raises(WaveformError):
+        measure_low_time(time[kept], ck[kept], out[kept], bb[kept], VDD)
+
+
+def test_low_time_command(tmp_path):
+    write_wrdata(tmp_path / "lowtime.dat", *low_time())
+    done = run_measure("lowtime", environment=bench_environment(tmp_path))
+    assert done.returncode == 0, done.stderr
+    figures = printed(done.stdout)
+    assert list(figures) == [*LowTime._fields, "f_lo_ghz", "f_hi_ghz", "bw_ghz", "wake_ns"]
+    assert figures["wake_ns"] == pytest.approx((OUT_DELAY - 50e-12) * 1e9, abs=0.01)
+
+    done = run_measure("lowtime", tmp_path / "lowtime.dat", "--window-only", "--suffix", "1ns",
+                       environment=bench_environment(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert list(printed(done.stdout)) == [f"{name}_1ns" for name in LowTime._fields]
 
 
 # sign-off post scripts

@@ -27,7 +27,7 @@ followers.
 
 | Port | Direction | Function |
 |---|---|---|
-| CK | input | one pulse for each rising edge; high and low at least 1 ns, period at least 10 ns |
+| CK | input | one pulse for each rising edge; high at least 1 ns, low at least 1.5 ns, period at least 10 ns; a 1 ns low after a long high makes no pulse at ss_hot |
 | BAND | input | static; 0 for band 1, 1 for band 2; the first CK edge at least 1 us after a change |
 | OUT | output | to the pad (0.2 pF) and the 50 ohm antenna |
 | VDD | supply | 1.08 to 1.32 V |

@@ -31,7 +31,7 @@ two switched capacitor banks lower the filter's first two resonators.
 | Supply VDD | 1.08 to 1.32 V |
 | Temperature | -20 to 85 C |
 | CK high time | at least 1 ns |
-| CK low time | at least 1 ns |
+| CK low time | at least 1.5 ns; a 1 ns low after a long high makes no pulse at ss_hot |
 | CK period (rising edge to rising edge) | at least 10 ns, so a PRF of up to 100 MHz |
 | First CK edge after power-up | at least 2 us after VDD has reached 95% of its value |
 | BAND | static, at VSS or VDD; settles 1 us after a change |
@@ -41,6 +41,12 @@ two switched capacitor banks lower the filter's first two resonators.
 | CK and BAND sources, as simulated | 100 ohm; CK with 100 ps edges |
 
 A CK that stays high or low for any time makes nothing more than the one pulse of its rising edge.
+The least low time is set by gon_pgctl's edge detector, which forms its set pulse from CK and CK
+delayed and inverted by three long-channel inverters: after a long high, CK's fall has to run
+through them before the next rise can set the latch. The lowtime bench runs a rising edge 1.5 ns
+after CK falls from a 9 ns high, at every corner in both bands, and the same edge after a 1 ns low,
+which lies outside these conditions and gates nothing. At ss_hot and ss_hot_bcs that 1 ns low makes
+no pulse in either band; the generated results give both cases.
 The power-on clear holds the control latch cleared and the switches open while VDD ramps, for
 ramps of 1 us and 1 ms and after a power cycle of 1 us down, 5 us off and 1 us up, as run at tt and
 ss_cold (the power cycle at ff_hot too). There is no trim, and every figure is untrimmed.
@@ -72,8 +78,9 @@ An open bank's plate, the node between the capacitor and its switch, has no DC p
 and the ring at D and P would pull it below VSS into the switch's drain junction. In band 1 each
 plate is biased by an sg13_hv source follower from VDD, which BAND high turns off, against a long
 sg13_hv diode to VSS. The generated results give each plate's bias in band 1, its lowest voltage,
-and the bank switches' drain-source and drain-gate voltages, which are held to the driver's
-ratings.
+and the bank switches' drain-source and drain-gate voltages, which are held to the design's own
+limits of 2.0 V and 1.65 V. These limits lie above the kit's sg13_lv safe-operating limit (VDS_MAX
+of 1.6 V), which the driver's cascode exceeds at ff_hot.
 
 Band 2 is not a band of its own below band 1. At tt both spectra peak near 5.3 GHz and lie on each
 other below 6 GHz, the lower -10 dB edge moves by about 0.15 GHz and the upper edge by about

@@ -244,6 +244,18 @@ extraction for the bank's row. The strap resistance is 0.29 ohm at D and 0.39 oh
 20 ps step limit, with and without the decoupling's MOS devices; with a 10 ps limit it ran through,
 with no slot error.
 
+## No pulse after a 1 ns CK low at ss_hot
+
+The datasheet allowed a CK low of 1 ns, and the train bench's lows are 9 ns and 50 ns, so no run
+had a short low after a long high. After a 9 ns high, gon_pgctl's delayed and inverted CK (three
+inverters of 0.5 um length) is low, and CK's fall has to run through the chain and raise it before
+the next rise can form a set pulse. At ss_hot and ss_hot_bcs in both bands a rise 1 ns after the
+fall made no pulse. In `signoff sim signoff/gonatra.toml lowtime` at ss_hot and ss_hot_bcs with
+lows of 1.2 to 1.5 ns every edge made its pulse, with the wake-up falling from 1.69 ns at 1.2 ns
+to 1.44 ns at 1.5 ns (band 2, ss_hot, the latest). The circuit is unchanged; the least CK low time
+is now 1.5 ns in the datasheet, the README and gon_macro, and the lowtime bench holds it at every
+corner in both bands.
+
 ## Netlist and deck slips
 
 - A comment after a device on the same line started with `*`, which ngspice does not take as a
