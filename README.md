@@ -46,7 +46,7 @@ operating conditions and the results over corners in both bands.
 
 ## Results
 
-The results come from one run of `.ci/run` (`make test`) on a fresh clone at a65b28f (2026-12-22),
+The results come from one run of `.ci/run` (`make test`) on a fresh clone at 34b5ef5 (2026-12-23),
 the same run that fills the datasheet's generated block. The macro's benches simulate the three
 drawn cells' extractions (gon_core and gon_fcap with capacitance, gon_bsw with capacitance only
 here and with resistance in its own configuration); the inductors stay lumped models of Q = 10 and
@@ -66,6 +66,12 @@ bcs passives, run as a fifth corner.
 | -10 dB band (GHz) | 2 | 3.58 to 7.47 | 3.36 to 7.00 | 3.38 to 7.03 | 3.76 to 7.80 | 3.71 to 7.61 | inside 3.1 to 10.6, at least 2 wide; upper edge at most 7.8 at tt |
 | Wake-up, CK to OUT peak (ns) | 1 | 0.86 | 1.26 | 1.26 | 0.67 | 1.25 | at most 2 |
 | Wake-up, CK to OUT peak (ns) | 2 | 0.87 | 1.28 | 1.27 | 0.68 | 1.27 | at most 2 |
+| Pulse of a CK edge 1.5 ns after a 9 ns high (Vpp), two pulses for two edges | 1 | 1.61 | 0.92 | 1.00 | 1.92 | 0.92 | own row, at least 0.7 |
+| Pulse of a CK edge 1.5 ns after a 9 ns high (Vpp), two pulses for two edges | 2 | 1.35 | 0.77 | 0.84 | 1.61 | 0.80 | own row, at least 0.7 |
+| Wake-up of that pulse (ns) | 1 | 0.87 | 1.42 | 1.31 | 0.68 | 1.41 | own row, at most 2 |
+| Wake-up of that pulse (ns) | 2 | 0.88 | 1.44 | 1.33 | 0.69 | 1.42 | own row, at most 2 |
+| Pulses for two CK edges, the second 1 ns after a 9 ns high (outside the conditions) | 1 | 2 | 1 | 2 | 2 | 1 | stretch row, 2; printed |
+| Pulses for two CK edges, the second 1 ns after a 9 ns high (outside the conditions) | 2 | 2 | 1 | 2 | 2 | 1 | stretch row, 2; printed |
 | First pulse 1 us after BAND moves (Vpp) | 1 | 1.61 |  | 1.02 |  |  | own row, at least 0.7 at tt and ss_cold |
 | First pulse 1 us after BAND moves (Vpp) | 2 | 1.34 |  | 0.85 |  |  | own row, at least 0.7 at tt and ss_cold |
 | Standby power P0Hz (uW) | 1 | 0.118 |  |  | 7.35 |  | at most 5 at tt; stretch 20 at ff_hot |
