@@ -70,7 +70,7 @@ sizing:
 	$(PYTHON) sizing/filter.py
 	$(PYTHON) sizing/driver_filter.py
 
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py
 
 # band 2's banks from pulse runs at tt, ss_hot and ff_hot on the filter before band 2 (as at 83a2044),

@@ -261,18 +261,19 @@ def measure_low_time(time, ck, out, bb, vdd, load=LOAD_OHMS):
     # time and window
     time, ck, out, bb = (np.asarray(values, dtype=float) for values in (time, ck, out, bb))
     counted = count_pulses(time, ck, out, bb, vdd, edge_count=LOW_TIME_EDGES)
-    edges, ends = windows(time, ck, vdd)
+    edges, _ = windows(time, ck, vdd)
     times, rising = crossings(time, ck, vdd / 2)
     falls = times[~rising & (times > edges[0]) & (times < edges[1])]
     if len(falls) != 1:
         raise WaveformError(f"CK falls {len(falls)} times between its two rising edges, not once")
-    inside = (time >= edges[1]) & (time <= ends[1])
-    energy = np.trapezoid(out[inside] ** 2, time[inside]) / load
+    # from the fall on, the record holds the second edge's window alone
+    after = time >= falls[0]
+    second = window_levels(time[after], ck[after], out[after], vdd, load)
     return LowTime(
         pulses=counted.pulses,
         low_ns=float(edges[1] - falls[0]) * 1e9,
-        vpp=float(np.ptp(out[inside])),
-        ep_pj=float(energy) * 1e12,
+        vpp=second.vpp_min,
+        ep_pj=second.ep_min_pj,
     ), falls[0]
 
 

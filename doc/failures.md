@@ -250,7 +250,8 @@ The datasheet allowed a CK low of 1 ns, and the train bench's lows are 9 ns and 
 had a short low after a long high. After a 9 ns high, gon_pgctl's delayed and inverted CK (three
 inverters of 0.5 um length) is low, and CK's fall has to run through the chain and raise it before
 the next rise can form a set pulse. At ss_hot and ss_hot_bcs in both bands a rise 1 ns after the
-fall made no pulse. In `signoff sim signoff/gonatra.toml lowtime` at ss_hot and ss_hot_bcs with
+fall made no pulse. In `signoff sim signoff/gonatra.toml lowtime` runs on the extracted gon_core,
+gon_fcap and gon_bsw (gon_ind as schematic) at ss_hot and ss_hot_bcs with
 lows of 1.2 to 1.5 ns every edge made its pulse, with the wake-up falling from 1.69 ns at 1.2 ns
 to 1.44 ns at 1.5 ns (band 2, ss_hot, the latest). The circuit is unchanged; the least CK low time
 is now 1.5 ns in the datasheet, the README and gon_macro, and the lowtime bench holds it at every
