@@ -84,10 +84,12 @@ bcs passives, run as a fifth corner.
 | Model E_P against the transistors' (%) | 1 | 7.6 | 0.9 | 3.6 | 3.7 | 1.1 | at most 20 |
 | Model E_P against the transistors' (%) | 2 | 4.6 | 1.6 | 1.0 | 1.6 | 0.7 | at most 20 |
 
-The crossings run (`make crossings`, `doc/crossings.md`) on the drawn passives did not finish
-cleanly: its startup runs timed out beside another whole run, and at ss_cold_bcs the pulse and
-standby benches lost their operating point before the idle balance's rshunt was lowered to 1e12 ohm.
-It is listed in `signoff/pending` for a rerun.
+The crossings run (`make crossings`, `doc/crossings.md`) ran outside CI at a48e8e2 on
+2026-12-23, on the three extractions with gon_ind as schematic, as in the table above. Every bench
+went through at all six crossings in both bands, and it missed no row that holds there. It prints
+two rows that hold only at tt. At ff_cold, band 2's upper -10 dB edge is 7.85 GHz, against the
+separation row's 7.8 GHz. At ff_hot_wcs, P0Hz is 7.35 uW in band 1 and 6.10 uW in band 2, against
+5 uW; the stretch row's limit there is 20 uW.
 
 | Modulation logic, same run | Result | Specification |
 |---|---|---|
